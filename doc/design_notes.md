@@ -1,0 +1,23 @@
+# Design notes
+
+Each note is a design failure met while building ibamix3, with its cause and its fix. Figures come from schematic runs of the named bench at the named corner.
+
+## Tank tuned to 28 GHz instead of 24.1 GHz
+
+The first mixer runs used the plan's 360 pH tank and gave a conversion gain near 0 dB at typical, about 2 dB under the budget. An AC sweep of the output impedance (mixer bench circuit, LO and baseband at DC, typical) put the tank's peak at 28 GHz. The plan assumed 120 fF on each output node, but the three quads, the bus wiring and the next stage's 50 fF come to about 90 fF. With 485 pH the peak moves to 24.1 GHz and the differential impedance at 24.125 GHz rises from 175 to 343 ohm, while at 8 GHz it rises only from 21 to 28 ohm. The tank is part of the application circuit, so the fix is in the benches and the datasheet's application notes, not in the macro.
+
+## LO buffer 10-90 % edge of 26 ps
+
+The lobuf bench printed a 10-90 % edge of 25 to 27 ps, where the 3.5 ps load time constant suggests about 8 ps. The tail node follows the higher of the two LO bases, so the pair's current swings between about 4.5 and 6.9 mA over each half period and the output sags before every crossing. The part of the edge that matters to the quad, the time within +-0.1 V of the crossing, is 4.1 to 4.3 ps. Narrowing the tail is not possible at slow_cold, where only 0.1 V is left above its Vdsat. The buffer keeps its sizes, and the lobuf bench now also prints `crossing_ps`, which holds a row of its own.
+
+## Commutation efficiency above 1
+
+The submix bench gives eta3 of 1.04 to 1.06 against an ideal hard-switched mixer with the same Gm. The capacitance on the quad emitters draws a current at each LO crossing that depends on the baseband, and it adds to the third harmonic. More emitter capacitance raised eta3 further. The measurement itself was checked against the baseband tone and a static-LO Gm. The row on eta3 is a floor, so no fix was needed, but the model must not cap the efficiency at 1.
+
+## Sequencer never reset when PD is high from time zero
+
+In the first co-simulation PD was high from t = 0. The asynchronous reset saw no rising edge, so the counter stayed unknown and buf_en never rose, although bias_en did. In silicon the same thing happens if PD is tied low or driven before VDDD is valid, so the port table now requires PD to be held high until both supplies are valid after every power-up. The benches raise PD at 0.2 ns, as at power-up.
+
+## PPF phase error of 7 degrees at typical
+
+The ppf bench gives a worst phase-spacing error of 7.3 degrees at typical and 7.9 degrees at fast_hot, where the plan expected about 7 degrees only at the RC corners. The two-stage ring with this input pattern leaves that error even with nominal parts, and the residual opposite rotation of -22 dB already contains it. The budget of about 10 degrees in all therefore leaves 2 to 3 degrees (under 1 ps) for buffer and route skew. No change was made, because the mixer bench meets 35 dBc at every corner; see the README's table for the figures.
