@@ -1,0 +1,112 @@
+* bias: sg13_hv mirrors, power-down switches and level shifters for the three gate lines
+
+.subckt bias iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd vss
+
+* reference
+* 100 uA at 9.6 uA/um, VGS 1.05 V (nmos_hv.csv L 1.0); long for a clean copy
+XMREF iref iref vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Deleting this shunt lets the 200 uA of copies run from VDD in power-down.
+XMSHREF iref biasoff vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* copies, 200 uA in all
+* Each feed has a PMOS line of its own. On one shared line, the mixer feed
+* starting up kicked the buffer-tail current by 7 %.
+XMCOPYBUF pgbuf iref vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMCOPYFOL pgfol iref vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCOPYMIX pgmix iref vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* PMOS lines
+* 12.5 uA/um at VSG 1.2 V (pmos_hv.csv L 0.45), 4 um fingers
+XMPDBUF pgbuf pgbuf vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMPBUF feedbuf pgbuf vdd vdd sg13_hv_pmos w=144u l=0.45u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+XMPDFOL pgfol pgfol vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPFOL feedfol pgfol vdd vdd sg13_hv_pmos w=48u l=0.45u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+XMPDMIX pgmix pgmix vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPMIX feedmix pgmix vdd vdd sg13_hv_pmos w=60u l=0.45u ng=15 as=12p ad=12p ps=70u pd=70u
+
+* PMOS line pull-ups
+XMPOFFBUF pgbuf biason vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOFFFOL pgfol biason vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOFFMIX pgmix biason vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* local diodes
+* Each diode closes through its enable switch, which carries no DC current and so
+* costs no headroom. A switch in series with the feed was starved by body effect at
+* ss and -40 C. The diodes sit at VDS = VGS, so each is resized by its measured
+* current error against tails at 0.4 V and sinks at VDD - 0.9 V.
+* 1.8 mA, 15 uA/um at VGS 0.95 V (nmos_hv.csv L 0.45), a tenth of three tails, 8 % narrower
+XMDBUF feedbuf vgbuf vss vss sg13_hv_nmos w=110u l=0.45u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u
+XMSWBUF feedbuf bufon vgbuf vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* 0.6 mA, 30 uA/um at VGS 1.07 V (nmos_hv.csv L 0.45), a fifteenth of six sinks, 10 % wider
+XMDFOL feedfol vgfol vss vss sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+XMSWFOL feedfol bufon vgfol vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 0.75 mA, 12.5 uA/um at VGS 0.91 V (nmos_hv.csv L 0.45), a twelfth of three tails, 5 % narrower
+XMDMIX feedmix vgmix vss vss sg13_hv_nmos w=57u l=0.45u ng=5 as=12.54p ad=12.54p ps=70.6u pd=70.6u
+XMSWMIX feedmix mixon vgmix vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* gate line shunts
+XMSHBUF vgbuf bufoff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSHFOL vgfol bufoff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSHMIX vgmix mixoff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* bias_en level shifter
+* Pull-downs are four times the cross-coupled PMOS so that they still win at ss,
+* -40 C, VDDD 1.08 V and VDD 2.75 V. Each side drives one inverter pair, so the
+* latch is loaded evenly.
+XMBIASINN biasinb bias_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASINP biasinb bias_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBIASPDA biaslsb bias_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBIASPDB biasls biasinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBIASPUA biaslsb biasls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASPUB biasls biaslsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASAN biasa biasls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBIASAP biasa biasls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBIASBN biasb biaslsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBIASBP biasb biaslsb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBIASOFFN biasoff biasb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBIASOFFP biasoff biasb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBIASONN biason biasa vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBIASONP biason biasa vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* buf_en level shifter
+XMBUFINN bufinb buf_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFINP bufinb buf_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBUFPDA buflsb buf_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBUFPDB bufls bufinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBUFPUA buflsb bufls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFPUB bufls buflsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFAN bufa bufls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBUFAP bufa bufls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBUFBN bufb buflsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBUFBP bufb buflsb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBUFOFFN bufoff bufb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBUFOFFP bufoff bufb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* drives three switches
+XMBUFONN bufon bufa vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMBUFONP bufon bufa vdd vdd sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+
+* mix_en level shifter
+XMMIXINN mixinb mix_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXINP mixinb mix_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMIXPDA mixlsb mix_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIXPDB mixls mixinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIXPUA mixlsb mixls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXPUB mixls mixlsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXAN mixa mixls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMIXAP mixa mixls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIXBN mixb mixlsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMIXBP mixb mixlsb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIXOFFN mixoff mixb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMIXOFFP mixoff mixb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMMIXONN mixon mixa vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMMIXONP mixon mixa vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* wire loads
+XCW1 iref vss cparasitic c=5f
+XCW2 pgbuf vss cparasitic c=5f
+XCW3 pgfol vss cparasitic c=5f
+XCW4 pgmix vss cparasitic c=5f
+XCW5 bufon vss cparasitic c=5f
+XCW6 mixon vss cparasitic c=5f
+
+.ends bias
