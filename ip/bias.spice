@@ -5,7 +5,7 @@
 * reference
 * 100 uA at 9.6 uA/um, VGS 1.05 V (nmos_hv.csv L 1.0); long for a clean copy
 XMREF iref iref vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* Deleting this shunt lets the 200 uA of copies run from VDD in power-down.
+* IREF shunt, so every mirror is off in power-down while IREF still flows
 XMSHREF iref biasoff vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * copies, 200 uA in all

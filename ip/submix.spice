@@ -18,8 +18,7 @@ XM1 emitp bbp srcp vss sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u
 XM2 emitn bbn srcn vss sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 
 * degeneration, 33 ohm each
-* Keep each side one rppd whose length sets its value, because the
-* degeneration value is changed by length alone.
+* 260 ohm/sq body at 8 um width plus about 9 ohm of heads
 XR1 srcp tail vss rppd w=8u l=0.75u b=0
 XR2 srcn tail vss rppd w=8u l=0.75u b=0
 

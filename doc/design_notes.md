@@ -21,3 +21,15 @@ In the first co-simulation PD was high from t = 0. The asynchronous reset saw no
 ## PPF phase error of 7 degrees at typical
 
 The ppf bench gives a worst phase-spacing error of 7.3 degrees at typical and 7.9 degrees at fast_hot, where the plan expected about 7 degrees only at the RC corners. The two-stage ring with this input pattern leaves that error even with nominal parts, and the residual opposite rotation of -22 dB already contains it. The budget of about 10 degrees in all therefore leaves 2 to 3 degrees (under 1 ps) for buffer and route skew. No change was made, because the mixer bench meets 35 dBc at every corner; see the README's table for the figures.
+
+## Bias feeds disturbing one another
+
+With one PMOS diode feeding all three local diodes, the mixer feed starting up pulled the shared PMOS line down by 57 mV and moved the buffer-tail current by 7.5 % (bias bench, typical). Each feed now has its own NMOS copy of IREF (100, 50 and 50 uA) and its own PMOS diode, so an enable on one line no longer kicks another.
+
+## Enable switch starved at slow_cold
+
+An NMOS enable switch in series with each feed lost its overdrive to body effect at ss and -40 C, and the line currents fell to 57 % of nominal (bias bench, slow_cold). The switch now closes each local diode's gate-drain link, where it carries no DC current, and a shunt holds the gate line at VSS while the enable is low.
+
+## Mirror error from the short tails
+
+At L = 0.45 um the tails' output conductance is high, and a diode at VDS = VGS gives 4 % less current than its ratio into a buffer tail at 0.33 to 0.7 V and 9 % less into a mixer tail at 0.47 V (lobuf and submix benches, typical). Longer tails would fix the ratio but put about 8 pF on a gate line, which would not settle in its 20 ns slot. Each local diode in the bias cell is instead resized by its measured error against tails at 0.4 V and sinks at VDD - 0.9 V.
