@@ -112,3 +112,87 @@ run named here has been made only where the README's table of results gives its 
      - PD must be held high until VDD and VDDD are valid after every power-up, as the
        README's port table states. No power-on reset is added.
      - README port table; the sequencer's reset test will start from an unknown state
+
+Review of the changed plan
+--------------------------
+
+The first-cut circuit changed the plan in five places: one PMOS feed for each gate line
+with the enable switch in each local diode's gate-drain link, the device sizes, a 485 pH
+application tank, a latch-based clock gate in the sequencer, and the rows that guard
+``ready_early`` and the LO crossing time. One reviewer who saw only the specification,
+the plan and these changes worked cases through them by hand, in short Python models and
+in small single-device ngspice decks. A second reader of the unchanged plan added P1 to
+P3. Cases already in the table above are not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With 485 pH the tank ratio between 3 f_LO and f_LO falls from 23.1 to 21.9 dB.
+       At the PPF's RC corner (beta/2 = -27 dB), 1 ps of buffer skew and eta3 = 0.65
+       the budget gives 33.2 dBc, and a 26 ps edge leaves only 0.2 dB over 35 dBc.
+     - serious
+     - The lobuf row on the time within +-0.1 V of the crossing is at most 6 ps, inside
+       the 7.7 ps that the budget allows, and the submix bench holds eta3 at 0.9 or more.
+       The skew allowance becomes 0.7 ps. Moving about 30 fF into the macro to bring the
+       tank back to 360 pH stays open as the lever if the extracted core loses margin.
+     - mixer bench ``supp_dbc`` at every corner, ``lobuf_crossing``, ``submix_eta3``;
+       skew is listed in signoff/pending
+   * - C2
+     - At L = 0.45 um the tails reach 98 % of their diode's current only near 0.8 V of
+       drain voltage. At slow_cold the buffer tail sits at 0.32 to 0.36 V and the mixer
+       tail at 0.36 to 0.39 V, so the tails run 10 to 15 % low.
+     - minor
+     - Each local diode is resized by its measured error against tails at 0.4 V and
+       sinks at VDD - 0.9 V, and the line currents are rows of the bias bench.
+     - bias bench current rows, submix ``submix_gm``, lobuf ``lobuf_slew``
+   * - C3
+     - With VDD up and VDDD still at 0 V, both inputs of each level shifter are low and
+       its latch powers up by load asymmetry. An enable can come up active and the macro
+       can draw up to about 40 mA until VDDD is valid. PD cannot help, because it lives
+       on VDDD.
+     - minor
+     - Not fixed yet. A defined power-up state for each shifter (a weak long pull-down on
+       its enabling output), or a datasheet rule that VDDD comes up no later than VDD.
+     - listed in signoff/pending
+   * - C4
+     - With the clock gate, a release just after the 0.6 V crossing of a CLK edge gives
+       bias_en 30.0 ns later, against 29.5 ns for the bench's release 0.5 ns after the
+       edge. READY still lands near 90.5 ns.
+     - minor
+     - None. The 0.5 ns difference is inside the 8 ns left under the 100 ns limit.
+     - wakeup bench ``t_wake_ns``
+   * - C5
+     - The stock OpenROAD configuration for the kit marks the integrated clock-gate cells
+       as not to be used, so the RTL latch and AND may be built from separate cells. The
+       gate stays glitch-free only if the AND's clock pin does not lag the latch's.
+     - minor
+     - To be handled with the flow: keep an integrated clock-gate cell, or check the
+       gating in timing.
+     - listed in signoff/pending with the flow
+   * - P1
+     - A PD pulse shorter than the flops' reset pulse width (0.08 to 0.17 ns) can reset
+       some flops and not others, so bias_en can fall while READY stays high.
+     - minor
+     - A minimum PD pulse width of 1 ns is stated in the README's port table. The
+       sequencer's testbench is to apply a short PD pulse.
+     - README port table; the testbench is listed in signoff/pending
+   * - P2
+     - One shared PMOS line kicked by a later feed moves settled lines by 6 to 25 %,
+       so READY can rise before the buffer tails are back within 2 %.
+     - minor
+     - Found in the first cut as well. Each feed now has its own PMOS diode.
+     - bias bench settling rows, wakeup ``ready_early``
+   * - P3
+     - A closed integrated clock gate still draws about 2.1 uA at 100 MHz and 1.32 V, and
+       nine flops behind an ungated clock would draw 22 uA.
+     - minor
+     - The clock gate sits at the CLK input ahead of every flop. Its own current goes
+       into the power-down figure once the sequencer's netlist is simulated.
+     - listed in signoff/pending (sequencer supply current)

@@ -36,7 +36,7 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 | BBP, BBN | input | analog | Differential baseband, DC-coupled, common mode 1.4 V from the driver |
 | OUTP, OUTN | output | RF | Open collectors. The tank inductor returns them to VDD, and the next stage's input hangs on them. |
 | IREF | input | analog | 100 uA reference current sunk into the macro. In power-down it is shunted to VSS and still flows. |
-| PD | input | 1.2 V | Power-down, active high, asynchronous. PD must be held high until VDD and VDDD are valid after every power-up, because it is the sequencer's only reset. |
+| PD | input | 1.2 V | Power-down, active high, asynchronous. PD must be held high until VDD and VDDD are valid after every power-up, because it is the sequencer's only reset. A PD pulse must last at least 1 ns. |
 | CLK | input | 1.2 V | 100 MHz sequencer clock. It may run in power-down, where a clock gate stops it inside the macro. |
 | READY | output | 1.2 V | High once every tail current is within 2 % of its final value |
 
@@ -50,7 +50,21 @@ Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dB
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice by `signoff sim` (run named in the last column). Nothing has been drawn or extracted yet, so no figure comes from a layout, and the model does not exist yet.
 
-RESULTS_TABLE
+| Figure | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Conversion gain after wake-up, weaker sideband | at least -6 dB | 7.09 dB | 6.87 dB | 6.53 dB | wakeup |
+| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns | 91.55 ns | 91.55 ns | 91.55 ns | wakeup |
+| Currents within 2 %, after PD release | | 75.4 ns | 76.8 ns | 75.6 ns | wakeup |
+| READY before the currents settled | 0 | 0 | 0 | 0 | wakeup |
+| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 7.09, 7.16 dB | 6.87, 6.77 dB | 6.53, 6.71 dB | mixer |
+| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 40.5, 40.4 dBc | 39.5, 39.3 dBc | 39.2, 39.2 dBc | mixer |
+| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 38.6 to 41.6 dBc | | | mixer, seeds 1 to 20 |
+| Active power, both supplies | at most 115 mW at typical | 105.0 mW | 86.7 mW | 123.9 mW | mixer |
+| Power-down current, both supplies | at most 20 uA at fast_hot | 0.035 uA | under 0.001 uA | 0.70 uA | pdcurrent |
+
+The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` on the schematic, except the pdcurrent figures at typical and slow_cold, which come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners because the specification sets that row at fast_hot only. At slow_cold the current is below the simulator's resolution and printed as -0.0007 uA. The power-down current leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
+
+One mixer run takes about 1 min of CPU and one wakeup run about 13 min. The whole `signoff run` took 16.5 min on 8 cores.
 
 ## Tools
 

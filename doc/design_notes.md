@@ -33,3 +33,7 @@ An NMOS enable switch in series with each feed lost its overdrive to body effect
 ## Mirror error from the short tails
 
 At L = 0.45 um the tails' output conductance is high, and a diode at VDS = VGS gives 4 % less current than its ratio into a buffer tail at 0.33 to 0.7 V and 9 % less into a mixer tail at 0.47 V (lobuf and submix benches, typical). Longer tails would fix the ratio but put about 8 pF on a gate line, which would not settle in its 20 ns slot. Each local diode in the bias cell is instead resized by its measured error against tails at 0.4 V and sinks at VDD - 0.9 V.
+
+## Power-down bench stuck at its operating point
+
+With the IREF shunt left off (the planted fault), the pdcurrent bench at fast_hot stopped with 'timestep too small' in its operating point. Every bipolar device sits at zero current in power-down, gmin stepping hit the self-heating model's NaN, and the run gave no figure, so the fault was not caught. The bench now ramps VDD and VDDD from zero as at power-up and starts the transient from zero. The power-up leaves a slow tail of junction charging, which reads 4.5 uA from 15 to 45 ns and 1.3 uA from 75 to 105 ns against 0.7 uA from an operating-point start (fast_hot, schematic). The figure is taken over three CLK periods from 75 to 105 ns, so it is slightly pessimistic.
