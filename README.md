@@ -60,9 +60,9 @@ Every figure below is from the schematic with estimated wire loads, simulated in
 | Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 40.5, 40.4 dBc | 39.5, 39.3 dBc | 39.2, 39.2 dBc | mixer |
 | Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 38.6 to 41.6 dBc | | | mixer, seeds 1 to 20 |
 | Active power, both supplies | at most 115 mW at typical | 105.0 mW | 86.7 mW | 123.9 mW | mixer |
-| Power-down current, both supplies | at most 20 uA at fast_hot | 0.035 uA | under 0.001 uA | 0.70 uA | pdcurrent |
+| Power-down current, both supplies | at most 20 uA at fast_hot | 1.04 uA | 0.84 uA | 1.30 uA | pdcurrent |
 
-The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` on the schematic, except the pdcurrent figures at typical and slow_cold, which come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners because the specification sets that row at fast_hot only. At slow_cold the current is below the simulator's resolution and printed as -0.0007 uA. The power-down current leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
+The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` on the schematic, except the pdcurrent figures at typical and slow_cold, which come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners because the specification sets that row at fast_hot only. The pdcurrent bench powers the macro up from zero and averages 75 to 105 ns, so its figure still holds some of the power-up transient and reads above the leakage alone (0.70 uA at fast_hot from an operating-point start). The power-down current leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
 
 One mixer run takes about 1 min of CPU and one wakeup run about 13 min. The whole `signoff run` took 16.5 min on 8 cores.
 
