@@ -43,6 +43,14 @@ def test_lo_ripple_is_averaged_out():
     assert figures["t_settle_ns"] == pytest.approx((50e-9 - RELEASE) * 1e9, abs=0.3)
 
 
+def test_late_step_counts_against_wake_up():
+    time, signals = waveforms([50e-9], ready_at=90e-9)
+    signals["current0"] = signals["current0"] * np.where(time > 108e-9, 1.1, 1.0)
+    figures = wakeup.wake(time, signals, PERIOD, START, STOP)
+    assert figures["t_wake_ns"] > (108e-9 - RELEASE) * 1e9
+    assert figures["ready_early"] == 1
+
+
 def test_ready_never_rises():
     with pytest.raises(MeasurementError, match="READY"):
         wakeup.wake(*waveforms([50e-9], ready_at=200e-9), PERIOD, START, STOP)
