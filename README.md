@@ -48,7 +48,7 @@ Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dB
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice by `signoff sim` (run named in the last column). Nothing has been drawn or extracted yet, so no figure comes from a layout, and the model does not exist yet.
+Every figure below is from the schematic with estimated wire loads, simulated in ngspice through the sign-off command. The last column names the bench. Nothing has been drawn or extracted yet, so no figure comes from a layout, and the model does not exist yet.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -62,9 +62,11 @@ Every figure below is from the schematic with estimated wire loads, simulated in
 | Active power, both supplies | at most 115 mW at typical | 105.0 mW | 86.7 mW | 123.9 mW | mixer |
 | Power-down current, both supplies | at most 20 uA at fast_hot | 1.04 uA | 0.84 uA | 1.30 uA | pdcurrent |
 
-The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` on the schematic, except the pdcurrent figures at typical and slow_cold, which come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners because the specification sets that row at fast_hot only. The pdcurrent bench powers the macro up from zero and averages 75 to 105 ns, so its figure still holds some of the power-up transient and reads above the leakage alone (0.70 uA at fast_hot from an operating-point start). The power-down current leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
+The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` in the CI job (`bash .ci/run` on a clean clone), on the schematic. The pdcurrent figures at typical and slow_cold come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners, because the specification sets that row at fast_hot only. The pdcurrent bench powers the macro up from zero and averages 75 to 105 ns, so its figure still holds some of the power-up transient and reads above the leakage alone (0.70 uA at fast_hot from an operating-point start). It leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
 
-One mixer run takes about 1 min of CPU and one wakeup run about 13 min. The whole `signoff run` took 16.5 min on 8 cores.
+One mixer run takes about 1 min of CPU and one wakeup run about 11 min. The CI job took 25 min on 8 cores, of which `signoff run` took 24.6 min (19.1 min for the benches and 5.4 min for the planted faults).
+
+Two planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot, failing the power-down row) and the sub-mixer degeneration at ten times its value (failing the conversion-gain row). The faults that are not built yet are on the pending list.
 
 ## Tools
 
