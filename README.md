@@ -66,7 +66,7 @@ The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.t
 
 One mixer run takes about 1 min of CPU and one wakeup run about 11 min. The CI job took 25 min on 8 cores, of which `signoff run` took 24.6 min (19.1 min for the benches and 5.4 min for the planted faults).
 
-Two planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot, failing the power-down row) and the sub-mixer degeneration at ten times its value (failing the conversion-gain row). The faults that are not built yet are on the pending list.
+Two planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot in a run of the patched copy, failing the power-down row) and the sub-mixer degeneration at ten times its value (failing the conversion-gain row). The faults that are not built yet are on the pending list.
 
 ## Tools
 

@@ -4,7 +4,7 @@ Each note is a design failure met while building ibamix3, with its cause and its
 
 ## Tank tuned to 28 GHz instead of 24.1 GHz
 
-The first mixer runs used the plan's 360 pH tank and gave a conversion gain near 0 dB at typical, about 2 dB under the budget. An AC sweep of the output impedance (mixer bench circuit, LO and baseband at DC, typical) put the tank's peak at 28 GHz. The plan assumed 120 fF on each output node, but the three quads, the bus wiring and the next stage's 50 fF come to about 90 fF. With 485 pH the peak moves to 24.1 GHz and the differential impedance at 24.125 GHz rises from 175 to 343 ohm, while at 8 GHz it rises only from 21 to 28 ohm. The tank is part of the application circuit, so the fix is in the benches and the datasheet's application notes, not in the macro.
+The first mixer runs used the plan's 360 pH tank and gave a conversion gain near 0 dB at typical, about 2 dB under the budget. An AC sweep of the output impedance (mixer bench circuit, LO and baseband at DC, typical) put the tank's peak at 28 GHz. The plan assumed 120 fF on each output node, but the three quads, the bus wiring and the next stage's 50 fF come to about 90 fF. With 485 pH the peak moves to 24.1 GHz and the differential impedance at 24.125 GHz rises from 175 to 343 ohm, while at 8 GHz it rises only from 21 to 28 ohm. The tank is part of the application circuit, so the fix is in the benches and the README's application circuit, not in the macro.
 
 ## LO buffer 10-90 % edge of 26 ps
 
