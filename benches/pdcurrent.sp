@@ -20,11 +20,7 @@ Vpd pd_s 0 pwl(0 0 0.2n 0 1n {vddd})
 Rpd pd_s pd 50
 
 * sequencer in Icarus
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ibamix3_seq"]
-Ain [clk pd] [dclk dpd] tologic
-Aseq [dclk dpd] [dbias dbuf dmix dready] sequencer
-Aout [dbias dbuf dmix dready] [bias_en buf_en mix_en ready] toanalog
-XCready ready 0 cparasitic c=20f
+.include $ROOT/benches/sequencer.inc
 
 .options method=gear reltol=1e-4
 .control
@@ -36,8 +32,10 @@ tran 2p 105.05n 0 5p uic
 * adds well under 1 uA at fast_hot.
 meas tran idd avg i(vvdd) from=75.05n to=105.05n
 meas tran iddd avg i(vvddd) from=75.05n to=105.05n
-meas tran enables max v(bias_en) from=15.05n to=105.05n
-if enables > 0.1
+meas tran bias_high max v(bias_en) from=15.05n to=105.05n
+meas tran buf_high max v(buf_en) from=15.05n to=105.05n
+meas tran mix_high max v(mix_en) from=15.05n to=105.05n
+if bias_high > 0.1 | buf_high > 0.1 | mix_high > 0.1
   echo "pdcurrent: an enable is high in power-down"
   quit 1
 end

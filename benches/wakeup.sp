@@ -20,11 +20,7 @@ Vpd pd_s 0 pwl(0 0 0.2n 0 0.3n {vddd} 15.5n {vddd} 15.6n 0)
 Rpd pd_s pd 50
 
 * sequencer in Icarus
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ibamix3_seq"]
-Ain [clk pd] [dclk dpd] tologic
-Aseq [dclk dpd] [dbias dbuf dmix dready] sequencer
-Aout [dbias dbuf dmix dready] [bias_en buf_en mix_en ready] toanalog
-XCready ready 0 cparasitic c=20f
+.include $ROOT/benches/sequencer.inc
 
 .options method=gear reltol=1e-4
 .control

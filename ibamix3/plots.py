@@ -25,6 +25,7 @@ def main():
     parser.add_argument("window", help="window.txt written by the mixer bench")
     parser.add_argument("--start", type=float, default=6e-9)
     parser.add_argument("--stop", type=float, default=22e-9)
+    parser.add_argument("--fbb", type=float, default=125e6, help="baseband frequency, Hz")
     parser.add_argument("--title", default="")
     parser.add_argument("--output", default="doc/mixer_spectrum.png")
     args = parser.parse_args()
@@ -38,7 +39,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot(frequency[shown] / 1e9, level[shown], linewidth=0.8)
     for centre, label in ((3 * flo, "3 f_LO +- f_BB"), (flo, "f_LO +- f_BB")):
-        indices = [int(round((centre + sign * 125e6) * (args.stop - args.start))) for sign in (-1, 1)]
+        indices = [int(round((centre + sign * args.fbb) * (args.stop - args.start))) for sign in (-1, 1)]
         axes.plot(frequency[indices] / 1e9, level[indices], "o", markersize=3, color="tab:red")
         axes.annotate(label, (centre / 1e9, max(level[indices])), textcoords="offset points",
                       xytext=(6, 6), fontsize=7)
