@@ -1,9 +1,11 @@
 * ibamix3 application circuit: LO balun, output tank, next-stage input
 
 * lumped LO balun, 50 ohm single-ended in, floating differential out
+* The secondary has twice the primary's inductance (turns 1:1.41), which
+* raises the LO at the 250 ohm polyphase filter.
 .subckt balun in lop lon
 Lpri in 0 3n
-Lsec lop lon 3n
+Lsec lop lon 6n
 Kbal Lpri Lsec 0.95
 .ends balun
 

@@ -1,4 +1,5 @@
 * ppf bench, VDD {vdd} V, VDDD {vddd} V
+.include $ROOT/ip/ppf.spice
 .include $ROOT/benches/application.inc
 
 * supply
@@ -12,12 +13,24 @@ Xbal in lop lon balun
 
 Xppf lop lon ph0p ph0n ph120p ph120n ph240p ph240n vdd 0 ppf
 
+* estimated wire loads of the filter
+* Each input rail fans out to six devices and each inner node joins two
+* stages; the inner nodes are reached by their flattened names.
+XCWP lop 0 cparasitic c=8f
+XCWN lon 0 cparasitic c=8f
+XCWA0 xppf.a0 0 cparasitic c=5f
+XCWA1 xppf.a1 0 cparasitic c=5f
+XCWA2 xppf.a2 0 cparasitic c=5f
+XCWA3 xppf.a3 0 cparasitic c=5f
+XCWA4 xppf.a4 0 cparasitic c=5f
+XCWA5 xppf.a5 0 cparasitic c=5f
+
 * buffer input stand-in, follower base and route
 .subckt follower base vdd vss
 * 1.5 mA, Nx=1: fT 334 GHz, VBE 0.90 V (npn13g2.csv typ 27 C)
 XQ vdd base emitter vss npn13G2 Nx=1
 Isink emitter vss 1.5m
-XCW base vss cparasitic c=20f
+XCW base vss cparasitic c=24f
 * Start the operating point near its answer, heat node included, because
 * a cold start at fast_hot sends the self-heating into NaN and gmin stepping.
 .nodeset v(base)={vdd} v(emitter)={vdd-0.85} v(xq.t)=0.5

@@ -1,4 +1,5 @@
 * submix bench, VDD {vdd} V, VDDD {vddd} V
+.include $ROOT/ip/submix.spice
 
 * supplies
 Vvdd vdd_source 0 {vdd}
@@ -25,8 +26,11 @@ Rbbn bbn_source bbn 50
 Ibias 0 vgtail 330u
 XMD vgtail vgtail 0 0 sg13_hv_nmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
-* sub-mixer
+* sub-mixer with estimated wire loads on its inner nodes
 Xmix lop lon bbp bbn outp outn vgtail 0 submix
+XCWemitp xmix.emitp 0 cparasitic c=5f
+XCWemitn xmix.emitn 0 cparasitic c=5f
+XCWtail xmix.tail 0 cparasitic c=3f
 
 * collectors to VDD through current probes, with route and load
 Vop vdd outp 0

@@ -27,9 +27,4 @@ XR2 srcn tail vss rppd w=8u l=0.75u b=0
 * near 0.39 V at slow_cold. Minimum L keeps the shared gate line small.
 XM3 tail vgtail vss vss sg13_hv_nmos w=240u l=0.45u ng=20 as=49.2p ad=45.6p ps=272.2u pd=247.6u
 
-* wire loads
-XCW1 emitp vss cparasitic c=5f
-XCW2 emitn vss cparasitic c=5f
-XCW3 tail vss cparasitic c=3f
-
 .ends submix
