@@ -4,16 +4,23 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq venv test wakeup signoff plots clean
+.PHONY: all tables seq layout venv test wakeup signoff crossings plots clean
 MIXER_RUN := build/signoff/ibamix3.sim.mixer/spec/mixer/typical_flo_8000000000.0
 
-all: seq
+all: seq layout
 
 seq: $(BUILD)/ibamix3_seq
 
 $(BUILD)/ibamix3_seq: rtl/ibamix3_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# drawn core, written from its script and the kit's devices
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/core.py --output $@
 
 venv: $(VENV)/.installed
 
@@ -29,18 +36,24 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole macro woken by its sequencer at typical
-wakeup: seq venv
+wakeup: seq layout venv
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical
 
-signoff: seq venv
+signoff: seq layout venv
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/ibamix3.toml
 
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: seq layout venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m ibamix3.crossings
+
 # datasheet plot from a fresh mixer run at typical
-plots: seq venv
+plots: seq layout venv
 	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m ibamix3.plots $(MIXER_RUN)/window.txt --output doc/mixer_spectrum.png \
-	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, schematic, 6 to 22 ns window"
+	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 6 to 22 ns window"
+	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 * lobuf bench, VDD {vdd} V, VDDD {vddd} V
-.param fin=8.083e9 alo=0.25 rsource=100
+.param fin=8.083e9 alo=0.24 rsource=250
 .csparam lofreq={fin}
 .options method=gear reltol=1e-4
 
@@ -8,7 +8,7 @@ Vvdd vddsource 0 {vdd}
 Rvdd vddsource vdd 0.1
 Vbuffer vdd vddbuffer 0
 
-* LO from the polyphase filter, 100 ohm per side
+* LO from the polyphase filter, 250 ohm per side, 0.48 V peak differential
 Vlop lop 0 dc {vdd} sin({vdd} {alo} {fin})
 Vlon lon 0 dc {vdd} sin({vdd} {-alo} {fin})
 Voffset lopshift lop 0

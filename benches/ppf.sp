@@ -14,75 +14,20 @@ Xbal in lop lon balun
 Xppf lop lon ph0p ph0n ph120p ph120n ph240p ph240n vdd 0 ppf
 
 * estimated wire loads of the filter
-* Each input rail fans out to six devices and each inner node joins two
-* stages; the inner nodes are reached by their flattened names.
-XCWP lop 0 cparasitic c=8f
-XCWN lon 0 cparasitic c=8f
-XCWA0 xppf.a0 0 cparasitic c=5f
-XCWA1 xppf.a1 0 cparasitic c=5f
-XCWA2 xppf.a2 0 cparasitic c=5f
-XCWA3 xppf.a3 0 cparasitic c=5f
-XCWA4 xppf.a4 0 cparasitic c=5f
-XCWA5 xppf.a5 0 cparasitic c=5f
+* Taken from the drawn filter's extraction: each input rail runs the width of
+* the six sections, and each inner node runs the whole row once on the bus
+* that wraps node 5 round to nodes 0 and 1. The inner nodes are reached by
+* their flattened names.
+XCWP lop 0 cparasitic c=27f
+XCWN lon 0 cparasitic c=27f
+XCWA0 xppf.a0 0 cparasitic c=14f
+XCWA1 xppf.a1 0 cparasitic c=14f
+XCWA2 xppf.a2 0 cparasitic c=14f
+XCWA3 xppf.a3 0 cparasitic c=14f
+XCWA4 xppf.a4 0 cparasitic c=14f
+XCWA5 xppf.a5 0 cparasitic c=14f
 
-* buffer input stand-in, follower base and route
-.subckt follower base vdd vss
-* 1.5 mA, Nx=1: fT 334 GHz, VBE 0.90 V (npn13g2.csv typ 27 C)
-XQ vdd base emitter vss npn13G2 Nx=1
-Isink emitter vss 1.5m
-XCW base vss cparasitic c=24f
-* Start the operating point near its answer, heat node included, because
-* a cold start at fast_hot sends the self-heating into NaN and gmin stepping.
-.nodeset v(base)={vdd} v(emitter)={vdd-0.85} v(xq.t)=0.5
-.ends follower
-
-Xload0p ph0p vdd 0 follower
-Xload0n ph0n vdd 0 follower
-Xload120p ph120p vdd 0 follower
-Xload120n ph120n vdd 0 follower
-Xload240p ph240p vdd 0 follower
-Xload240n ph240n vdd 0 follower
-
-.options method=gear reltol=1e-4
-
-.control
-set num_threads=1
-save v(ph0p) v(ph0n) v(ph120p) v(ph120n) v(ph240p) v(ph240n)
-ac lin 3 8e9 8.083e9
-
-* phase pairs
-let d0 = v(ph0p) - v(ph0n)
-let d1 = v(ph120p) - v(ph120n)
-let d2 = v(ph240p) - v(ph240n)
-
-* sequences, ph120 lagging ph0
-let a = -0.5 + j(0.8660254)
-let positive = (d0 + a*d1 + a*a*d2) / 3
-let negative = (d0 + a*a*d1 + a*d2) / 3
-let beta = db(negative / positive)
-
-* adjacent spacings, nominally 120 degrees each
-let s01 = vecmax(abs(ph(d0 / d1) * 180 / pi - 120))
-let s12 = vecmax(abs(ph(d1 / d2) * 180 / pi - 120))
-let s20 = vecmax(abs(ph(d2 / d0) * 180 / pi - 120))
-let s012 = (s01 + s12 + abs(s01 - s12)) / 2
-
-* amplitudes, V peak differential since the source is in peak volts
-let m0 = mag(d0)
-let m1 = mag(d1)
-let m2 = mag(d2)
-let high01 = (m0 + m1 + abs(m0 - m1)) / 2
-let high = (high01 + m2 + abs(high01 - m2)) / 2
-let low01 = (m0 + m1 - abs(m0 - m1)) / 2
-let low = (low01 + m2 - abs(low01 - m2)) / 2
-
-let beta_db = vecmax(beta)
-let phase_err_deg = (s012 + s20 + abs(s012 - s20)) / 2
-let amp_mv = 1000 * vecmin(low)
-let amp_imbalance_db = vecmax(db(high / low))
-echo "beta_db = $&beta_db"
-echo "phase_err_deg = $&phase_err_deg"
-echo "amp_mv = $&amp_mv"
-echo "amp_imbalance_db = $&amp_imbalance_db"
-.endc
+* buffer inputs, each with 24 fF of route
+.param croute=24f
+.include $ROOT/benches/rotation.inc
 .end

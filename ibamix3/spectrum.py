@@ -64,13 +64,22 @@ def measure(time, signals, start, stop, fbb):
         if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6:
             raise MeasurementError(f"{name} = {frequency:g} Hz is not coherent with a {length * 1e9:g} ns window")
 
-    # at least 16 samples a cycle of the highest tone read
-    points = int(2 ** math.ceil(math.log2(16 * (3 * flo + fbb) * length)))
-    wanted = [abs(tone(time, signals["vout"], start, stop, 3 * flo + sign * fbb, points)) for sign in (-1, 1)]
-    fundamental = [abs(tone(time, signals["vout"], start, stop, flo + sign * fbb, points)) for sign in (-1, 1)]
+    # at least 16 samples a cycle of the highest tone read, the 5 f_LO sideband
+    points = int(2 ** math.ceil(math.log2(16 * (5 * flo + fbb) * length)))
+
+    def sidebands(harmonic):
+        return [abs(tone(time, signals["vout"], start, stop, harmonic * flo + sign * fbb, points)) for sign in (-1, 1)]
+
+    wanted = sidebands(3)
+    fundamental = sidebands(1)
     baseband = abs(tone(time, signals["vbb"], start, stop, fbb, points))
     if baseband <= 0 or min(wanted) <= 0 or max(fundamental) <= 0:
         raise MeasurementError("a tone measured exactly zero")
+
+    # spurs for the datasheet, each the weaker wanted sideband over the stronger spur
+    spurs = {f"spur{harmonic}_dbc": max(sidebands(harmonic)) for harmonic in (2, 4, 5)}
+    spurs["feed3_dbc"] = abs(tone(time, signals["vout"], start, stop, 3 * flo, points))
+    spurs = {name: 20 * math.log10(min(wanted) / max(level, 1e-30)) for name, level in spurs.items()}
 
     inside = (time >= start) & (time <= stop)
     window_time = np.concatenate(([start], time[inside], [stop]))
@@ -83,6 +92,7 @@ def measure(time, signals, start, stop, fbb):
         "power_mw": power * 1e3,
         "usb_dbv": 20 * math.log10(wanted[1]),
         "lsb_dbv": 20 * math.log10(wanted[0]),
+        **spurs,
     }
 
 

@@ -12,7 +12,7 @@ FBB = 125e6
 START, STOP = 6e-9, 22e-9
 
 
-def write_window(path, usb, lsb, spur_low, spur_high, bb=0.1, flo=FLO, stop=22.5e-9, power=0.1):
+def write_window(path, usb, lsb, spur_low, spur_high, bb=0.1, flo=FLO, stop=22.5e-9, power=0.1, extra=()):
     # uneven steps of 0.5 to 1.5 ps, as a variable-step transient gives
     rng = np.random.default_rng(7)
     time = np.cumsum(np.concatenate(([0.0], rng.uniform(0.5e-12, 1.5e-12, int(stop / 1e-12) + 10))))
@@ -21,6 +21,8 @@ def write_window(path, usb, lsb, spur_low, spur_high, bb=0.1, flo=FLO, stop=22.5
             + lsb * np.cos(2 * np.pi * (3 * flo - FBB) * time - 1.1)
             + spur_low * np.cos(2 * np.pi * (flo - FBB) * time + 2.0)
             + spur_high * np.cos(2 * np.pi * (flo + FBB) * time))
+    for frequency, amplitude in extra:
+        vout = vout + amplitude * np.cos(2 * np.pi * frequency * time + 0.7)
     vbb = bb * np.sin(2 * np.pi * FBB * time)
     columns = [vout, vbb, np.full_like(time, power), np.full_like(time, flo)]
     with open(path, "w") as handle:
@@ -56,6 +58,21 @@ def test_baseband_factor_of_two(tmp_path):
     once = run(write_window(tmp_path / "a.txt", usb=0.1, lsb=0.1, spur_low=0.001, spur_high=0.001))
     twice = run(write_window(tmp_path / "b.txt", usb=0.1, lsb=0.1, spur_low=0.001, spur_high=0.001, bb=0.2))
     assert once["cg_db"] - twice["cg_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_spur_table(tmp_path, sign):
+    # each spur pair unequal, the stronger side alternating with the case
+    extra = [(2 * FLO + sign * FBB, 0.004), (2 * FLO - sign * FBB, 0.001),
+             (4 * FLO - sign * FBB, 0.0005), (4 * FLO + sign * FBB, 0.0001),
+             (5 * FLO + sign * FBB, 0.02), (5 * FLO - sign * FBB, 0.01),
+             (3 * FLO, 0.0002)]
+    figures = run(write_window(tmp_path / "w.txt", usb=0.2, lsb=0.1, spur_low=0.001, spur_high=0.001, extra=extra))
+    assert figures["spur2_dbc"] == pytest.approx(20 * math.log10(0.1 / 0.004), abs=0.1)
+    assert figures["spur4_dbc"] == pytest.approx(20 * math.log10(0.1 / 0.0005), abs=0.1)
+    assert figures["spur5_dbc"] == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.1)
+    assert figures["feed3_dbc"] == pytest.approx(20 * math.log10(0.1 / 0.0002), abs=0.1)
+    assert figures["supp_dbc"] == pytest.approx(20 * math.log10(0.1 / 0.001), abs=0.1)
 
 
 def test_truncated_waveform_refused(tmp_path, capsys, monkeypatch):

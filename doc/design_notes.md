@@ -37,3 +37,24 @@ At L = 0.45 um the tails' output conductance is high, and a diode at VDS = VGS g
 ## Power-down bench stuck at its operating point
 
 With the IREF shunt left off (the planted fault), the pdcurrent bench at fast_hot stopped with 'timestep too small' in its operating point. Every bipolar device sits at zero current in power-down, gmin stepping hit the self-heating model's NaN, and the run gave no figure, so the fault was not caught. The bench now ramps VDD and VDDD from zero as at power-up and starts the transient from zero. The power-up leaves a slow tail of junction charging, which reads 4.5 uA from 15 to 45 ns and 1.3 uA from 75 to 105 ns against 0.7 uA from an operating-point start (fast_hot, schematic). The figure is taken over three CLK periods from 75 to 105 ns, so it is slightly pessimistic.
+
+## Polyphase filter held at -22 dB of rotation
+
+The first filter took each node's whole capacitor from the node 60 degrees ahead. Such a stage can reject the opposite sequence by 11.4 dB at best (at omega R C = 1), so two stages sat near -22 dB at every corner (ppf bench, schematic: -22.3, -21.6 and -21.4 dB at typical, slow_cold and fast_hot), and the suppression stayed near 40 dBc whatever the RC spread. Each node's capacitance is now split between the nodes 60 and 120 degrees ahead. The two halves together lead by 90 degrees, so every stage has a true null at omega R C = 2/sqrt(3).
+
+With the same 100 ohm resistors the split filter left only 360 to 375 mV at the buffer inputs, under the ppf_amplitude row of 450 mV. We swept the impedance level and the balun's secondary in the ppf bench (schematic, kit devices, no inner wire loads):
+
+| R | Secondary | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 100 ohm | 3 nH | 366 mV | 360 mV | 375 mV |
+| 200 ohm | 3 nH | 412 mV | 403 mV | 424 mV |
+| 200 ohm | 6 nH | 474 mV | 464 mV | 489 mV |
+| 250 ohm | 6 nH | 495 mV | 483 mV | |
+| 300 ohm | 6 nH | 501 mV | 488 mV | |
+| 200 ohm | 12 nH | 447 mV | 436 mV | 462 mV |
+
+The filter now runs at 250 ohm (rppd 4 um by 3.58 um) with halves of 54 fF and 38.6 fF (cap_cmim 5.95 um and 5.02 um square), which keeps the stage nulls at 6.8 and 9.5 GHz, and the application's balun has a 6 nH secondary (turns 1:1.41). The rotation does not depend on the impedance level, because every node is loaded alike. With the estimated inner wire loads back in, the ppf bench gives -43.0, -60.0 and -50.9 dB of rotation, 0.70, 0.10 and 0.28 degrees of phase error and 495, 483 and 511 mV at typical, slow_cold and fast_hot (schematic).
+
+## Schematic gain fell by 4 dB when the core's wire loads went
+
+Once the filter and the sub-mixers became the drawn core, their estimated wire loads had to leave the netlist, because LVS refuses a cparasitic that no layout draws. Without the 20 fF of estimated bus on each output, the 485 pH tank resonates well above 24.1 GHz, and the mixer bench on the schematic core read 3.1 and 3.4 dB at typical (2.6 to 3.5 dB over the corners) against 7.1 dB before. The suppression rose to 57 to 80 dBc with the new filter. The figure that counts is the one with the extracted core, whose drawn bus puts the capacitance back; see the README's table.
