@@ -196,3 +196,54 @@ P3. Cases already in the table above are not repeated.
      - The clock gate sits at the CLK input ahead of every flop. Its own current goes
        into the power-down figure once the sequencer's netlist is simulated.
      - listed in signoff/pending (sequencer supply current)
+
+Review of the first cut
+-----------------------
+
+These cases were worked from the netlists and runs of the first cut. Each is fixed in
+the circuit or the benches and covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Each filter node took its whole capacitor from the node 60 degrees ahead. Such a
+       stage rejects the opposite sequence by 11.4 dB at most, so two stages sat at
+       -22.3, -21.6 and -21.4 dB (ppf bench) and held the suppression near 40 dBc,
+       leaving about 4 dB for the drawn core's wiring and buffer skew.
+     - serious
+     - Each node's capacitance is split between the nodes 60 and 120 degrees ahead,
+       which gives every stage a true null. The impedance level rises to 250 ohm and
+       the balun's secondary to 6 nH, which win back the 2 to 3 dB of LO that the
+       split costs. The project's own ppf rows are tightened to -38 dB, 2 degrees and
+       0.3 dB.
+     - ppf bench (``ppf_rotation``, ``ppf_phase``, ``ppf_amplitude``,
+       ``ppf_imbalance``), core bench ``core_rotation`` on the extracted core, mixer
+       bench ``supp_dbc`` at every corner and in 20 mismatch samples
+   * - F2
+     - The wakeup deck stopped at ss, -40 C, VDD 2.75 V and VDDD 1.08 V with "timestep
+       too small" at the operating point of a powered-down macro, whose bipolar devices
+       all sit at zero current in the cold.
+     - serious
+     - The bench, not the circuit, is mended. It ramps both supplies from zero and
+       starts its transient from zero, as the power-down bench does, and that crossing
+       is kept as rows of its own.
+     - wakeup bench rows ``wakeup_crossing_function``, ``wakeup_crossing_time`` and
+       ``wakeup_crossing_ready`` at slow_cold with VDD 2.75 V
+   * - F3
+     - The strongest output product was the 5 f_LO - f_BB sideband at 40 GHz, 31.4 to
+       34.2 dBc under the wanted sideband, with no figure to show it. The specification
+       sets no limit on it.
+     - minor
+     - The mixer bench prints the 2 f_LO, 4 f_LO and 5 f_LO sidebands and the 3 f_LO
+       feedthrough as figures with no row, for the datasheet's spur table. With the new
+       filter the 5 f_LO sideband falls with the phase error, because the three
+       sub-mixers' fifth harmonics form an opposite sequence that cancels in the sum.
+     - mixer bench ``spur2_dbc``, ``spur4_dbc``, ``spur5_dbc`` and ``feed3_dbc``;
+       tests/test_spectrum.py ``test_spur_table``
