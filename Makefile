@@ -4,10 +4,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq layout venv test wakeup signoff crossings plots clean
+.PHONY: all tables seq layout extracted venv test wakeup signoff crossings plots clean
 MIXER_RUN := build/signoff/ibamix3.sim.mixer/spec/mixer/typical_flo_8000000000.0
 
-all: seq layout
+all: seq layout extracted
 
 seq: $(BUILD)/ibamix3_seq
 
@@ -21,6 +21,14 @@ layout: $(BUILD)/gds/core.gds
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py --output $@
+
+# Magic's extraction of the core with each device's fingers merged, which the
+# benches simulate
+extracted: $(BUILD)/extracted/core_merged.spice
+
+$(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/core.spice --output $@
 
 venv: $(VENV)/.installed
 
@@ -36,19 +44,19 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole macro woken by its sequencer at typical
-wakeup: seq layout venv
+wakeup: seq layout extracted venv
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical
 
-signoff: seq layout venv
+signoff: seq layout extracted venv
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/ibamix3.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: seq layout venv
+crossings: seq layout extracted venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m ibamix3.crossings
 
 # datasheet plot from a fresh mixer run at typical
-plots: seq layout venv
+plots: seq layout extracted venv
 	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m ibamix3.plots $(MIXER_RUN)/window.txt --output doc/mixer_spectrum.png \

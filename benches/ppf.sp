@@ -29,5 +29,6 @@ XCWA5 xppf.a5 0 cparasitic c=14f
 
 * buffer inputs, each with 24 fF of route
 .param croute=24f
+.include $ROOT/benches/followers.inc
 .include $ROOT/benches/rotation.inc
 .end

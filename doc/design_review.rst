@@ -247,3 +247,89 @@ the circuit or the benches and covered as the last column says.
        sub-mixers' fifth harmonics form an opposite sequence that cancels in the sum.
      - mixer bench ``spur2_dbc``, ``spur4_dbc``, ``spur5_dbc`` and ``feed3_dbc``;
        tests/test_spectrum.py ``test_spur_table``
+
+Review of the redesigned filter and the drawn core
+--------------------------------------------------
+
+The filter with split capacitors at 250 ohm, the 1:1.41 balun, the drawn core and its
+floorplan, the power-up state of the level shifters, the wake-up run from zero supplies
+and the skew row were reviewed by one reviewer who saw only the specification and the
+changed plan. The reviewer worked cases by hand, in numpy models of the balun and the
+two-stage network, and in small ngspice decks of single kit devices. No project bench
+was run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The schematic core lost its estimated wire loads when it was drawn, so a
+       schematic run detunes the tank (about 21 fF on each output against about 41 fF
+       at the tank's peak, 3.4 dB of gain) and differs from the extracted run by about
+       2 dB of gain and 1.8 dB of suppression. A model fed from schematic blocks would
+       miss the 1.5 dB agreement limit. The specification's mismatch row is written for
+       the schematic.
+     - serious
+     - Every bench that holds the core simulates its extracted netlist, so no
+       schematic core without loads is judged. The application tank is retuned to the
+       extracted output (420 pH). The mismatch row is judged on the extracted core,
+       whose devices are the schematic's with the drawn wiring added, and no separate
+       schematic mismatch run is kept. The model must take its output capacitance from
+       the extracted core at each corner; it is not built yet and stays listed.
+     - mixer bench at every corner and in 20 mismatch samples on the extracted core;
+       ``model`` in signoff/pending
+   * - D2
+     - Skew taken at a single edge moves with the buffers' offset: about 10 mV sigma at
+       21 mV/ps gives 0.65 ps sigma between two buffers, so 20 samples would almost
+       never meet 0.7 ps, although an offset does not move the fundamental's phase.
+     - minor
+     - The skew bench averages each buffer's delay over rising and falling crossings,
+       which cancels the offset to first order.
+     - skew bench ``buffer_skew``, 20 mismatch samples
+   * - D3
+     - A wake-up run from zero supplies has no stated ramp. A long ramp with the LO
+       running holds the time step near 1 ps and could add tens of minutes to CI's
+       critical path.
+     - minor
+     - The supplies ramp in 2 ns, as in the power-down bench, so the run keeps its
+       length.
+     - wakeup bench run times in the README
+   * - D4
+     - The core's row sees only the rotation, which equal loads do not change, while
+       the LO level falls by about 3 mV for each fF on every output and the drawn
+       filter leaves about 12 mV over 450 mV at slow_cold. The follower stand-ins with
+       ideal sinks are not the buffers themselves.
+     - minor
+     - The core bench loads each site with the lobuf schematic, biased from scaled
+       diodes, whose outputs drive the core's quads, and the LO amplitude at the sites
+       is a row of the core (at least 450 mV, as the ppf bench's row). The lobuf
+       schematic carries no estimate for its input route, which the extracted core
+       holds, so nothing is counted twice.
+     - core bench rows ``core_rotation`` and ``core_amplitude`` on the extracted core
+   * - D5
+     - The plan quoted the rotation at one LO frequency per corner, while the worst
+       case at slow_cold sits at 8.083 GHz.
+     - minor
+     - None needed. The ppf and core benches take the worst of three frequencies from
+       8.0 to 8.083 GHz.
+     - ppf bench, core bench
+   * - D6
+     - Three 45 um sites do not fit over three abutted 43.4 um sub-mixers.
+     - minor
+     - The sub-mixers sit at a 50 um pitch, with their own full-width strips kept
+       apart, and each site is centred over its sub-mixer.
+     - layout/core.py, DRC and LVS of the core
+
+Checked and found sound in the same review: the kit values of the filter's resistors and
+capacitors and the stage nulls (6.81 and 9.52 GHz), the input pattern and the output
+pairs, the balun and filter together (465 to 502 mV at the buffers), filter mismatch
+(worst of 5000 draws -40.4 dB and 1.08 degrees), unequal route loads (1 fF on one output
+gives -41.8 dB), unextracted wire resistance in the rails and bus (at most 1.3 dB of
+rotation), follower stability against the filter's source conductance, follower DC
+drop, the buffer tail's slew at ss and -40 C, and Magic's handling of the MIM and
+bipolar devices.

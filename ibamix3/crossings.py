@@ -24,8 +24,9 @@ def run(bench, crossing, corner, supply, out):
     if supply:
         command += ["--at", supply]
     result = subprocess.run(command, capture_output=True, text=True)
+    # a missed row still leaves its table, and the table says so
     table = folder / "spec" / "table.md"
-    if result.returncode != 0 or not table.is_file():
+    if not table.is_file():
         return bench, crossing, None, result.stdout[-2000:] + result.stderr[-2000:]
     return bench, crossing, table.read_text().strip(), result.stdout
 

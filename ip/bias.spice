@@ -50,15 +50,21 @@ XMSHFOL vgfol bufoff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps
 XMSHMIX vgmix mixoff vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bias_en level shifter
-* Pull-downs are four times the cross-coupled PMOS so that they still win at ss,
-* -40 C, VDDD 1.08 V and VDD 2.75 V. Each side drives one inverter pair, so the
-* latch is loaded evenly.
+* Pull-downs of 4u/0.45u against cross-coupled PMOS of 1u/1.8u, so that they still
+* win at ss, -40 C, VDDD 1.08 V and VDD 2.75 V (down to about 0.93 V of VDDD). Each
+* side drives one inverter pair, so the latch is loaded evenly.
+* With VDDD at 0 V both pull-downs are off, and a VDD ramp left both latch sides
+* floating high, shunts and switches on together. A weak pull-up on lsb and an
+* NMOS on ls gated by lsb leave off as the only state that holds there, and reset
+* the latch if VDDD is lost. Only the pull-up draws current, a few uA when enabled.
 XMBIASINN biasinb bias_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBIASINP biasinb bias_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBIASPDA biaslsb bias_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBIASPDB biasls biasinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBIASPUA biaslsb biasls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBIASPUB biasls biaslsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASPUA biaslsb biasls vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASPUB biasls biaslsb vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBIASKEEPLS biasls biaslsb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBIASKEEPLSB biaslsb vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBIASAN biasa biasls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBIASAP biasa biasls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBIASBN biasb biaslsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -73,8 +79,10 @@ XMBUFINN bufinb buf_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p 
 XMBUFINP bufinb buf_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBUFPDA buflsb buf_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBUFPDB bufls bufinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBUFPUA buflsb bufls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBUFPUB bufls buflsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFPUA buflsb bufls vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFPUB bufls buflsb vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBUFKEEPLS bufls buflsb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBUFKEEPLSB buflsb vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBUFAN bufa bufls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBUFAP bufa bufls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBUFBN bufb buflsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -90,8 +98,10 @@ XMMIXINN mixinb mix_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p 
 XMMIXINP mixinb mix_en vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMIXPDA mixlsb mix_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMMIXPDB mixls mixinb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMMIXPUA mixlsb mixls vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMMIXPUB mixls mixlsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXPUA mixlsb mixls vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXPUB mixls mixlsb vdd vdd sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMIXKEEPLS mixls mixlsb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMMIXKEEPLSB mixlsb vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMMIXAN mixa mixls vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMIXAP mixa mixls vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMMIXBN mixb mixlsb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -58,3 +58,41 @@ The filter now runs at 250 ohm (rppd 4 um by 3.58 um) with halves of 54 fF and 3
 ## Schematic gain fell by 4 dB when the core's wire loads went
 
 Once the filter and the sub-mixers became the drawn core, their estimated wire loads had to leave the netlist, because LVS refuses a cparasitic that no layout draws. Without the 20 fF of estimated bus on each output, the 485 pH tank resonates well above 24.1 GHz, and the mixer bench on the schematic core read 3.1 and 3.4 dB at typical (2.6 to 3.5 dB over the corners) against 7.1 dB before. The suppression rose to 57 to 80 dBc with the new filter. The figure that counts is the one with the extracted core, whose drawn bus puts the capacitance back; see the README's table.
+
+## Extracted core four times slower than its schematic
+
+Magic writes every finger of a multi-finger MOS device as a device of its own, so the extracted core holds 312 MOS devices where the schematic holds nine. One mixer run at typical took about 10 min of CPU against 1.8 min on the schematic. `make extracted` now merges the fingers that share gate, bulk, length and the source and drain pair into one device of the summed width with ng fingers (layout/parallel.py, 312 fingers into 10 devices), as LVS merges them, and the sign-off configuration simulates that netlist with every extracted wiring capacitor kept. A mixer run then takes about 2.5 min. The merged devices read slightly pessimistic against the finger-by-finger netlist: 4.79 and 4.43 dB of gain and 59.6 and 59.4 dBc of suppression, against 5.05 and 4.68 dB and 60.0 and 59.5 dBc (mixer bench, typical, 485 pH tank, extracted core, no mismatch). We have not traced the 0.25 dB to one cause.
+
+## Tank detuned by the drawn output bus
+
+With the extracted core, the output nodes carry 34 and 40 fF of drawn wiring (outp and outn) where the schematic had estimated 20 fF, and the 485 pH tank resonated below 24.1 GHz. A sweep of the application tank in the mixer bench (typical, extracted core, merged fingers, f_LO 8.0 and 8.0625 GHz) gave:
+
+| Tank | Gain | Suppression |
+|---|---|---|
+| 360 pH | 3.8, 4.2 dB | 62.9, 62.9 dBc |
+| 380 pH | 5.2, 5.5 dB | 62.9, 63.3 dBc |
+| 400 pH | 6.2, 6.3 dB | 60.9, 60.7 dBc |
+| 440 pH | 6.3, 6.1 dB | 61.5, 61.1 dBc |
+| 485 pH | 4.8, 4.4 dB | 59.6, 59.4 dBc |
+
+The application circuit's tank is now 420 pH, at the peak of the gain. The outn tree is 10 um longer than outp's and carries 5.5 fF more, which the tank sees as a small differential imbalance.
+
+## Level shifters came up active without VDDD
+
+With VDDD at 0 V both pull-downs of each level shifter are off, and on a VDD ramp both latch nodes floated up to VDD. The gate-line shunts and the diode switches were then on together, and the macro drew 153 uA at typical and 162 uA at fast_hot with every enable looking active (powerup bench, schematic). A weak pull-up on lsb (PMOS 0.5 um by 10 um, gate at VSS) and an NMOS on ls gated by lsb (0.5 um by 2 um) leave off as the only state that holds while VDDD is absent, and return the latch to off within about 20 ns if VDDD is lost while it is enabled. A pull-down on ls alone left ls high at ff with a fast ramp. The new devices cost the shifter its margin at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, where it had switched down to 1.05 V of VDDD and then failed at 1.05 V, so the cross-coupled PMOS grew from 0.45 um to 1.8 um long; it now switches down to 0.95 V. The cost is about 10 uA of bias current when enabled and about 1.4 ns more enable delay. The powerup bench now reads 3.9, 3.2 and 4.6 uA at typical, slow_cold and fast_hot (schematic core).
+
+## Wake-up deck stuck at the cold crossing
+
+At ss, -40 C, VDD 2.75 V and VDDD 1.08 V the wakeup deck stopped with "timestep too small" at a follower in its operating point, where every npn13G2 of the powered-down macro sits at zero current. The bench now ramps VDD over 2 ns and VDDD over 1 ns from zero and runs its transient with uic, as the power-down bench does. PD rises with VDDD and is still released 0.5 ns after the CLK edge at 15 ns, and the 100 to 116 ns window is unchanged. The crossing is kept as three rows of the wakeup bench (gain, wake-up time and READY after settling at slow_cold with VDD 2.75 V).
+
+## Mixer-tail probes lost in the extracted core
+
+The wakeup bench probed each mixer tail as a MOS device of the sub-mixer. Magic renumbers the MOS devices of the core, so the tails are now measured as the sum of each quad's four emitter currents, whose npn13G2 keep their names. The extracted core is flat, so those names are xmix0_xq1 and not xmix0.xq1, and the bench uses the extracted form. A `--schematic` run of the wakeup bench therefore fails with "no such vector".
+
+## No figure for the skew between the buffers
+
+The suppression budget leaves about 0.7 ps for skew between the three LO buffers with their routes, but no bench measured it on its own. The skew bench runs the analog top for 1.5 ns with the enables held high, and takes each buffer's delay from its differential input to its output at the quad bases, averaged over four rising and four falling crossings in the last 4.5 LO periods, so that an offset between the edges cancels. The skew is within 0.001 ps of its 6 ns value from 1 ns on. It reads 0.008 ps without mismatch and 0.035 to 0.484 ps over 20 mismatch samples at typical (extracted core), against its row of 0.7 ps.
+
+## rppd bodies near VDD
+
+At fast_hot the r3_cmc model printed "V(i2,c) voltage is greater than specified by vmax" for a filter resistor, whose body sits near VDD while its control node is the substrate. The kit's documents give no voltage rating between an rppd body and the substrate ("SG13G2 Process Specification" Rev. 1.2, section 2.8 Rppd, and "SG13G2 Layout Rules" Rev. 0.4, section 6.3 Rppd, list sheet resistance, matching and current density only), and the kit's r3_cmc source sets vmax to 9.9e9 V by default. The warning is printed once, during the dynamic gmin stepping of the mixer bench's operating point, next to a singular-matrix note, and a transient of one rppd alone at 2.75 V and at 20 V to its substrate prints nothing. We take it for a Newton excursion. No rating was found to check the filter against, so the item stays in signoff/pending.
