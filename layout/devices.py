@@ -66,6 +66,9 @@ def pcell(library, name, **params):
         raise RuntimeError(f"{name}: {len(top)} top cells in the PCell's GDS")
     for child in device.cells:
         child.name = f"{name}_{tag}" if child is top[0] else f"{name}_{tag}_{child.name}"
+        # KLayout's PCell properties are longer than GDSII allows, and nothing reads them
+        for item in child.polygons + child.references + child.labels + child.paths:
+            item.properties = []
         library.add(child)
     _cache[key] = top[0]
     return top[0]
