@@ -19,11 +19,12 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 
 | Block | File | Contents |
 |---|---|---|
-| ppf | ip/ppf.spice | Two-stage six-node RC polyphase filter, 100 ohm rppd, 227 fF and 173 fF cap_cmim |
+| ppf | ip/ppf.spice | Two-stage six-node RC polyphase filter, 250 ohm rppd, each node's capacitance split between the nodes 60 and 120 degrees ahead (2 x 54 fF and 2 x 38.6 fF cap_cmim) |
 | lobuf | ip/lobuf.spice | npn13G2 emitter followers (1.5 mA) into an npn13G2 limiting pair with a 6 mA tail |
 | submix | ip/submix.spice | sg13_hv NMOS Gm pair with 33 ohm rppd degeneration and a 3 mA tail, npn13G2 quad |
-| bias | ip/bias.spice | IREF mirrors, one PMOS feed per gate line, power-down shunts, level shifters |
-| analog top | ip/ibamix3.spice | One ppf, three lobuf, three submix and the bias, enables as 1.2 V inputs |
+| core | ip/core.spice, layout/core.py | The drawn and matched cell: the filter, three sub-mixers, their LO routes, output bus and baseband feed, with three open buffer sites |
+| bias | ip/bias.spice | IREF mirrors, one PMOS feed per gate line, power-down shunts, level shifters held off while VDDD is absent |
+| analog top | ip/ibamix3.spice | The core, three lobuf in its sites and the bias, enables as 1.2 V inputs |
 | seq | rtl/ibamix3_seq.sv | Wake-up sequencer with a clock gate closed in power-down |
 
 ## Ports
@@ -44,29 +45,69 @@ After PD is released, the sequencer raises bias_en on the third CLK edge, then b
 
 ## Application circuit
 
-Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dBm into a lumped balun (3 nH to 3 nH, k = 0.95). Each output has a tank inductor of 485 pH to VDD with Q = 10 at 24.125 GHz, which resonates with the macro's output capacitance near 24.1 GHz, and the next stage's input model of 25 ohm in series with 50 fF. The baseband source is 50 ohm per side around 1.4 V. IREF comes from its own 100 uA source with 1 Mohm in parallel, from a supply that is neither VDD nor VDDD. CLK and PD come through 50 ohm with 100 ps edges. The shared parts are in benches/application.inc.
+Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dBm into a lumped balun (3 nH primary, 6 nH secondary, k = 0.95, turns 1:1.41), which raises the LO at the 250 ohm filter. Each output has a tank inductor of 420 pH to VDD with Q = 10 at 24.125 GHz, which resonates with the extracted core's output capacitance and the next stage's input near 24.1 GHz, and the next stage's input model of 25 ohm in series with 50 fF. The baseband source is 50 ohm per side around 1.4 V. IREF comes from its own 100 uA source with 1 Mohm in parallel, from a supply that is neither VDD nor VDDD. CLK and PD come through 50 ohm with 100 ps edges. The shared parts are in benches/application.inc.
+
+## The drawn core
+
+The core (layout/core.py, with layout/ppf.py and layout/submix.py) is 155.4 um by 201.4 um, and `make layout` writes it to build/gds/core.gds from the kit's PCells and its fixed npn13G2 cell. From the bottom up it holds the three sub-mixers in a row, identical and in the same orientation at a 50 um pitch, a channel for the output tree, three empty buffer sites of 45 um by 40 um (one centred over each sub-mixer, with the ph pins on Metal5 at its top edge, the lo pins on Metal3 at its bottom edge, VDD above and VSS below), a shielded channel of six Metal4 LO tracks, and the filter, centred over the middle sub-mixer.
+
+| Matched part | How it is drawn |
+|---|---|
+| Filter | Six identical sections at 8.6 um pitch; the inner nodes ride a six-track Metal5 bus that steps up by one in every section, so each node runs the whole row once, the wrap from node 5 to nodes 0 and 1 included |
+| LO routes, filter to sites | All six 66.0 um, L-shaped with the same metal split; the middle pair is meandered back; each track crosses every vdd shield once |
+| LO routes, site to quad | All six 19.0 um of Metal3, the same by construction |
+| Output bus | An equal-length TopMetal2 tree, 62.0 um from each sub-mixer to its junction; the outn trunk is 10 um longer than the outp trunk |
+| Baseband feed and mixer-tail line | Equal-length Metal5 trees (52.9 um for bbp and vgmix, 54.9 um for bbn) |
+| Gm pair | Each device in four units of ten fingers, ABBA over BAAB, with a shorted dummy finger at each row end |
+| Quad | 2 x 2, each emitter pair on a diagonal, both LO bases of a column joined |
+
+KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only; Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices) and the benches simulate that netlist with every extracted wiring capacitor. The buffers and the bias are not drawn yet and are simulated as schematics with estimated wire loads. Density fill is not drawn, and the density rules are not run on the core.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice through the sign-off command. The last column names the bench. Nothing has been drawn or extracted yet, so no figure comes from a layout, and the model does not exist yet.
+The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/core.toml in one CI job (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads; the sign-off command labels such a mixed run "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model does not exist yet.
 
-| Figure | Limit | typical | slow_cold | fast_hot | Run |
+| Figure | Limit | typical | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| Conversion gain after wake-up, weaker sideband | at least -6 dB | 6.58 dB | 6.26 dB | 6.53 dB | extracted core | wakeup |
+| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns | 91.55 ns | 91.55 ns | 91.55 ns | extracted core | wakeup |
+| Currents within 2 %, after PD release | | 77.0 ns | 78.1 ns | 77.2 ns | extracted core | wakeup |
+| READY before the currents settled | 0 | 0 | 0 | 0 | extracted core | wakeup |
+| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 6.58, 6.48 dB | 6.25, 6.10 dB | 6.52, 6.46 dB | extracted core | mixer |
+| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 61.3, 61.7 dBc | 70.7, 66.9 dBc | 77.1, 84.7 dBc | extracted core | mixer |
+| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.3 to 76.2 dBc | | | extracted core | mixer, seeds 1 to 20 |
+| Conversion gain, same 20 samples | | 6.30 to 6.73 dB | | | extracted core | mixer, seeds 1 to 20 |
+| Active power, both supplies | at most 115 mW at typical | 104.8 mW | 86.4 mW | 123.7 mW | extracted core | mixer |
+| Power-down current, both supplies | at most 20 uA at fast_hot | | | 1.23 uA | extracted core | pdcurrent |
+
+The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 6.75 dB, 91.55 ns and READY after the currents settled (76.7 ns), each held by a row of our own. Our other rows, all met in the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Conversion gain after wake-up, weaker sideband | at least -6 dB | 7.09 dB | 6.87 dB | 6.53 dB | wakeup |
-| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns | 91.55 ns | 91.55 ns | 91.55 ns | wakeup |
-| Currents within 2 %, after PD release | | 75.4 ns | 76.8 ns | 75.6 ns | wakeup |
-| READY before the currents settled | 0 | 0 | 0 | 0 | wakeup |
-| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 7.09, 7.16 dB | 6.87, 6.77 dB | 6.53, 6.71 dB | mixer |
-| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 40.5, 40.4 dBc | 39.5, 39.3 dBc | 39.2, 39.2 dBc | mixer |
-| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 38.6 to 41.6 dBc | | | mixer, seeds 1 to 20 |
-| Active power, both supplies | at most 115 mW at typical | 105.0 mW | 86.7 mW | 123.9 mW | mixer |
-| Power-down current, both supplies | at most 20 uA at fast_hot | 1.04 uA | 0.84 uA | 1.30 uA | pdcurrent |
+| Core: rotation at the buffer sites | at most -35 dB | -43.8 dB | -48.7 dB | -59.6 dB | extracted core, buffers in their sites |
+| Core: smallest LO at a buffer input | at least 450 mV | 530 mV | 526 mV | 537 mV | extracted core, buffers in their sites |
+| Filter rotation | at most -38 dB | -43.0 dB | -60.0 dB | -50.9 dB | ppf schematic |
+| Filter phase error | at most 2 degrees | 0.70 | 0.10 | 0.28 | ppf schematic |
+| Smallest LO at a buffer input | at least 450 mV | 482 mV | 469 mV | 498 mV | ppf schematic |
+| Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.035 to 0.484 ps | | | extracted core |
+| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 3.9 uA | 3.3 uA | 4.7 uA | extracted core |
 
-The wakeup, mixer and pdcurrent figures come from `signoff run signoff/ibamix3.toml` in the CI job (`bash .ci/run` on a clean clone), on the schematic. The pdcurrent figures at typical and slow_cold come from `signoff sim signoff/ibamix3.toml pdcurrent` at those corners, because the specification sets that row at fast_hot only. The pdcurrent bench powers the macro up from zero and averages 75 to 105 ns, so its figure still holds some of the power-up transient and reads above the leakage alone (0.70 uA at fast_hot from an operating-point start). It leaves out the sequencer's own current, because the sequencer runs as its Icarus model (see signoff/pending). The block benches (ppf, lobuf, submix, bias) hold rows of our own in signoff/ibamix3.toml, and the same run met every one of them at all three corners. The spectrum of the mixer bench's window at typical is in doc/mixer_spectrum.png (made by `make plots`).
+The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. The mixer bench also prints the spurs for a spur table, each the weaker wanted sideband over the stronger spur (no limit):
 
-One mixer run takes about 1 min of CPU and one wakeup run about 11 min. The CI job took 25 min on 8 cores, of which `signoff run` took 24.6 min (19.1 min for the benches and 5.4 min for the planted faults).
+| Spur, f_LO 8.0 and 8.0625 GHz | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 2 f_LO +- f_BB | 69.5, 71.0 dBc | 69.8, 70.7 dBc | 71.1, 70.7 dBc |
+| 4 f_LO +- f_BB | 70.2, 70.3 dBc | 71.5, 73.0 dBc | 69.1, 69.5 dBc |
+| 5 f_LO +- f_BB | 55.9, 56.3 dBc | 60.7, 59.3 dBc | 66.9, 74.7 dBc |
+| 3 f_LO feedthrough | 66.2, 62.7 dBc | 62.0, 62.5 dBc | 64.3, 64.1 dBc |
 
-Two planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot in a run of the patched copy, failing the power-down row) and the sub-mixer degeneration at ten times its value (failing the conversion-gain row). The faults that are not built yet are on the pending list.
+Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V) by `make crossings`, whose tables are in doc/crossings.md. Every row was met there except active power at ss, -40 C and 2.75 V (116.6 mW), a row that the specification sets at the typical corner only. The spectrum of the mixer bench's window at typical and 8.0 GHz in that CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
+
+The CI job took 34.9 min of wall time and 171 min of CPU on 8 cores. `signoff run` took 34.2 min, of which 26.9 min were the macro's benches and 7.3 min its two planted faults; the core's own run (DRC, LVS, extraction, its rows and its layout fault) took about 1 min beside it. The critical path is the wake-up run at the cold crossing, which the sign-off command starts after the 20 mismatch samples. In that run one wakeup run took 10.6 to 13.2 min of wall time, one mixer run about 3 to 3.4 min, the pdcurrent run 7.1 min and one skew sample 0.3 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
+
+Three planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot, failing the power-down row), the sub-mixer degeneration at ten times its value in the netlist and the layout alike (-6.1 to -7.6 dB at the six corner and LO points, failing the conversion-gain row), and one filter resistor drawn short (LVS of the core fails). The faults that are not built yet are on the pending list.
 
 ## Tools
 
@@ -75,7 +116,8 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the benches at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 - ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng bridge).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3 with venv. numpy and pytest are installed into `.venv` from requirements.txt by the make targets.
+- KLayout, Magic and netgen, which the sign-off command runs for the core's DRC, LVS and extraction.
+- Python 3 with venv. numpy, pytest, gdstk and KLayout's Python module are installed into `.venv` from requirements.txt by the make targets.
 
 ## Use
 
@@ -87,13 +129,14 @@ The tests of the measurement code:
 
     make test
 
-`make signoff` runs `signoff run signoff/ibamix3.toml` on every bench at every corner, as CI does, and `bash .ci/run` is the whole CI job. `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models.
+`make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. Because of the cold crossing rows, `make wakeup` runs the typical corner at 2.5 V and at 2.75 V.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | One SPICE subcircuit a block, and the analog top |
+| ip/ | One SPICE subcircuit a block, the core and the analog top |
+| layout/ | The gdstk scripts of the core, the kit's devices, the finger merge and the layout plot |
 | rtl/ | The sequencer |
 | benches/ | ngspice benches and the application circuit |
 | char/ | Device sweeps and the sizing tables that they generate |
