@@ -1,7 +1,6 @@
 """Drawn core: the polyphase filter over three sub-mixers, with the LO routes, the output bus and the feeds."""
 
 import argparse
-import math
 import pathlib
 import sys
 
@@ -68,33 +67,12 @@ RISER = 3.0  # vss on TopMetal1 at both edges, 45 mA
 RAIL = 3.0  # vdd over the sites on TopMetal2 and vss under them on TopMetal1
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+box = devices.box
 
 
 def cuts(cell, via, x0, y0, x1, y1):
-    """As many cuts as fit in the box, centred on it."""
     size, space, _, _ = CUTS[via]
-
-    def count(length, space):
-        return max(0, math.floor((length + space) / (size + space) + 1e-6))
-
-    columns, rows = count(x1 - x0, space), count(y1 - y0, space)
-    if via in VIAS[:4] and columns > 3 and rows > 3:
-        space = 0.29
-        columns, rows = count(x1 - x0, space), count(y1 - y0, space)
-    if columns == 0 or rows == 0:
-        raise ValueError(f"no room for a cut of {via} in {x1 - x0:.3f} x {y1 - y0:.3f}")
-
-    def start(low, length, n):
-        spare = length - n * size - (n - 1) * space
-        return low + math.floor(spare / 2 / 0.005 + 1e-6) * 0.005
-
-    left, bottom = start(x0, x1 - x0, columns), start(y0, y1 - y0, rows)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            box(cell, via, x, y, x + size, y + size)
+    devices.cut_array(cell, via, x0, y0, x1, y1, size, space)
 
 
 def stack(cell, x0, y0, x1, y1, bottom, top):

@@ -1,6 +1,7 @@
 """Kit devices for the drawn cells: IHP PCells through KLayout, and the fixed npn13G2."""
 
 import hashlib
+import math
 import os
 import pathlib
 import sys
@@ -90,3 +91,35 @@ def npn13g2(library):
 def label(cell, text, layer, point):
     """A port name on a metal layer, in the cell itself."""
     cell.add(gdstk.Label(text, point, layer=layer[0], texttype=LABEL))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle on one layer, corners in any order."""
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut_array(cell, via, x0, y0, x1, y1, size, space, margin=0.0):
+    """As many square cuts as fit in the box less a margin, centred on it on the 5 nm grid.
+
+    Via1 to Via4 arrays larger than 3 x 3 need the wider space of 0.29 um.
+    """
+    def count(length, space):
+        return math.floor((length - 2 * margin + space) / (size + space) + 1e-6)
+
+    columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+    if via in (VIA1, VIA2, VIA3, VIA4) and columns > 3 and rows > 3:
+        space = 0.29
+        columns, rows = count(x1 - x0, space), count(y1 - y0, space)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a cut of {via} in {x1 - x0:.3f} x {y1 - y0:.3f}")
+
+    def start(low, length, n):
+        spare = length - n * size - (n - 1) * space
+        return low + math.floor(spare / 2 / 0.005 + 1e-6) * 0.005
+
+    left, bottom = start(x0, x1 - x0, columns), start(y0, y1 - y0, rows)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            box(cell, via, x, y, x + size, y + size)

@@ -65,30 +65,12 @@ PINS = {
 }
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+box = devices.box
 
 
 def cuts(cell, layer, x0, y0, x1, y1):
     size, space, margin = CUTS[layer]
-
-    def count(length, space):
-        return max(1, math.floor((length - 2 * margin + space) / (size + space) + 1e-6))
-
-    columns, rows = count(x1 - x0, space), count(y1 - y0, space)
-    if layer in VIAS[:4] and columns > 3 and rows > 3:
-        space = 0.29
-        columns, rows = count(x1 - x0, space), count(y1 - y0, space)
-
-    def start(low, length, n):
-        spare = length - n * size - (n - 1) * space
-        return low + math.floor(spare / 2 / 0.005 + 1e-6) * 0.005
-
-    left, bottom = start(x0, x1 - x0, columns), start(y0, y1 - y0, rows)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            box(cell, layer, x, y, x + size, y + size)
+    devices.cut_array(cell, layer, x0, y0, x1, y1, size, space, margin)
 
 
 def stack(cell, x0, y0, x1, y1, bottom, top):
