@@ -225,7 +225,8 @@ the circuit or the benches and covered as the last column says.
        0.3 dB.
      - ppf bench (``ppf_rotation``, ``ppf_phase``, ``ppf_amplitude``,
        ``ppf_imbalance``), core bench ``core_rotation`` on the extracted core, mixer
-       bench ``supp_dbc`` at every corner and in 20 mismatch samples
+       bench ``supp_dbc`` at every corner and in 20 mismatch samples,
+       ``core_rotation_mismatch`` in 20 samples
    * - F2
      - The wakeup deck stopped at ss, -40 C, VDD 2.75 V and VDDD 1.08 V with "timestep
        too small" at the operating point of a powered-down macro, whose bipolar devices

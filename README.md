@@ -88,6 +88,7 @@ The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' wo
 |---|---|---|---|---|---|
 | Core: rotation at the buffer sites | at most -35 dB | -43.8 dB | -48.7 dB | -59.6 dB | extracted core, buffers in their sites |
 | Core: smallest LO at a buffer input | at least 450 mV | 530 mV | 526 mV | 537 mV | extracted core, buffers in their sites |
+| Core: rotation, 20 mismatch samples | at most -35 dB | -45.7 to -42.3 dB | | | extracted core, buffers in their sites |
 | Filter rotation | at most -38 dB | -43.0 dB | -60.0 dB | -50.9 dB | ppf schematic |
 | Filter phase error | at most 2 degrees | 0.70 | 0.10 | 0.28 | ppf schematic |
 | Smallest LO at a buffer input | at least 450 mV | 482 mV | 469 mV | 498 mV | ppf schematic |
