@@ -106,7 +106,7 @@ The lobuf, submix and bias rows are in spec/table.md of the run and were all met
 
 Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V) by `make crossings`, whose tables are in doc/crossings.md. Every row was met there except active power at ss, -40 C and 2.75 V (116.6 mW), a row that the specification sets at the typical corner only. The spectrum of the mixer bench's window at typical and 8.0 GHz in that CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
 
-The CI job took 34.9 min of wall time and 171 min of CPU on 8 cores. `signoff run` took 34.2 min, of which 26.9 min were the macro's benches and 7.3 min its two planted faults; the core's own run (DRC, LVS, extraction, its rows and its layout fault) took about 1 min beside it. The critical path is the wake-up run at the cold crossing, which the sign-off command starts after the 20 mismatch samples. In that run one wakeup run took 10.6 to 13.2 min of wall time, one mixer run about 3 to 3.4 min, the pdcurrent run 7.1 min and one skew sample 0.3 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
+The CI job took 34.5 min of wall time and 177 min of CPU on 8 cores (an earlier clean-clone run of the same benches took 34.9 min and 171 min). `signoff run` took 33.9 min, of which 26.4 min were the macro's benches and 7.5 min its two planted faults; the core's own run (DRC, LVS, extraction, its rows and its layout fault) took about 1.5 min beside it. The critical path is the wake-up run at the cold crossing, which the sign-off command starts after the 20 mismatch samples. In that run one wakeup run took 10.8 to 12.0 min of wall time, one mixer run 3.2 to 3.3 min, the pdcurrent run 6.7 min and one skew sample 0.4 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
 
 Three planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot, failing the power-down row), the sub-mixer degeneration at ten times its value in the netlist and the layout alike (-6.1 to -7.6 dB at the six corner and LO points, failing the conversion-gain row), and one filter resistor drawn short (LVS of the core fails). The faults that are not built yet are on the pending list.
 
