@@ -44,11 +44,15 @@ def read_wrdata(path, columns=COLUMNS):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
-def tone(time, values, start, stop, frequency, points):
-    """Complex amplitude (peak) of one tone over a coherent window, by direct DFT."""
+def resample(time, values, start, stop, points):
+    """The waveform on a uniform grid of points over [start, stop)."""
     grid = start + (stop - start) * np.arange(points) / points
-    samples = np.interp(grid, time, values)
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
+    return grid, np.interp(grid, time, values)
+
+
+def tone(grid, samples, frequency):
+    """Complex amplitude (peak) of one tone over a coherent window, by direct DFT."""
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - grid[0])))
 
 
 def measure(time, signals, start, stop, fbb):
@@ -67,19 +71,21 @@ def measure(time, signals, start, stop, fbb):
     # at least 16 samples a cycle of the highest tone read, the 5 f_LO sideband
     points = int(2 ** math.ceil(math.log2(16 * (5 * flo + fbb) * length)))
 
+    grid, vout = resample(time, signals["vout"], start, stop, points)
+
     def sidebands(harmonic):
-        return [abs(tone(time, signals["vout"], start, stop, harmonic * flo + sign * fbb, points)) for sign in (-1, 1)]
+        return [abs(tone(grid, vout, harmonic * flo + sign * fbb)) for sign in (-1, 1)]
 
     wanted = sidebands(3)
     fundamental = sidebands(1)
-    baseband = abs(tone(time, signals["vbb"], start, stop, fbb, points))
-    if baseband <= 0 or min(wanted) <= 0 or max(fundamental) <= 0:
-        raise MeasurementError("a tone measured exactly zero")
+    baseband = abs(tone(*resample(time, signals["vbb"], start, stop, points), fbb))
 
-    # spurs for the datasheet, each the weaker wanted sideband over the stronger spur
+    # spurs for the datasheet, each the stronger of a pair
     spurs = {f"spur{harmonic}_dbc": max(sidebands(harmonic)) for harmonic in (2, 4, 5)}
-    spurs["feed3_dbc"] = abs(tone(time, signals["vout"], start, stop, 3 * flo, points))
-    spurs = {name: 20 * math.log10(min(wanted) / max(level, 1e-30)) for name, level in spurs.items()}
+    spurs["feed3_dbc"] = abs(tone(grid, vout, 3 * flo))
+    if baseband <= 0 or min(wanted) <= 0 or max(fundamental) <= 0 or min(spurs.values()) <= 0:
+        raise MeasurementError("a tone measured exactly zero")
+    spurs = {name: 20 * math.log10(min(wanted) / level) for name, level in spurs.items()}
 
     inside = (time >= start) & (time <= stop)
     window_time = np.concatenate(([start], time[inside], [stop]))
