@@ -5,7 +5,6 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 .PHONY: all tables seq layout extracted venv test wakeup signoff crossings plots clean
-MIXER_RUN := build/signoff/ibamix3.sim.mixer/spec/mixer/typical_flo_8000000000.0
 
 all: seq layout extracted
 
@@ -55,12 +54,22 @@ signoff: seq layout extracted venv
 crossings: seq layout extracted venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m ibamix3.crossings
 
-# datasheet plot from a fresh mixer run at typical
+# datasheet plots from fresh runs at typical: the mixer at 8.0 GHz, the band edge
+# at 8.0833 GHz over a 24 ns window, the wake-up, and the layout
+MIXER_RUN := build/signoff/plots.mixer/spec/mixer/typical_flo_8000000000.0
+BAND_RUN := build/signoff/plots.band/spec/mixer_band/typical_flo_8083333333.333_tstop_3e-08
+WAKEUP_RUN := build/signoff/plots.wakeup/spec/wakeup/typical
+
 plots: seq layout extracted venv
-	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) -m ibamix3.plots $(MIXER_RUN)/window.txt --output doc/mixer_spectrum.png \
+	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0 --at flo=8.0e9 --out build/signoff/plots.mixer
+	$(SIGNOFF) sim signoff/ibamix3.toml mixer_band --corner typical --samples 0 \
+	  --at flo=8.083333333333e9 --at tstop=30e-9 --out build/signoff/plots.band
+	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --at vdd=2.5 --out build/signoff/plots.wakeup
+	$(PYTHON) -m ibamix3.plots spectrum $(MIXER_RUN)/window.txt --output doc/mixer_spectrum.png \
 	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 6 to 22 ns window"
+	$(PYTHON) -m ibamix3.plots wakeup $(WAKEUP_RUN)/wake.txt --output doc/wakeup.png \
+	  --title "wakeup bench, typical, extracted core: PD released at 15.6 ns"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
 
 clean:

@@ -2,8 +2,9 @@
 .include $ROOT/ip/ibamix3.spice
 .include $ROOT/benches/application.inc
 .include $ROOT/benches/harness.inc
-.param flo=8.0e9
+.param flo=8.0e9 tstop=22e-9
 .csparam flo={flo}
+.csparam tstop={tstop}
 
 * supplies
 Vvdd vdd_s 0 {vdd}
@@ -20,7 +21,7 @@ Aout [dbias dbuf dmix] [bias_en buf_en mix_en] toanalog
 .control
 set num_threads=1
 save v(outp) v(outn) v(bbp) v(bbn) v(vdd_s) v(vddd_s) i(vvdd) i(vvddd)
-tran 1p 22n 0 2p
+tran 1p $&tstop 0 2p
 let vout = v(outp) - v(outn)
 let vbb = v(bbp) - v(bbn)
 let power = -(v(vdd_s) * i(vvdd) + v(vddd_s) * i(vvddd))
