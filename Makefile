@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq layout extracted venv test wakeup signoff crossings plots clean
+.PHONY: all tables seq seqtest layout extracted venv test wakeup signoff crossings plots clean
 MIXER_RUN := build/signoff/ibamix3.sim.mixer/spec/mixer/typical_flo_8000000000.0
 
 all: seq layout extracted
@@ -14,6 +14,10 @@ seq: $(BUILD)/ibamix3_seq
 $(BUILD)/ibamix3_seq: rtl/ibamix3_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer's self-checking testbench and reset test, as the sequencer bench runs them
+seqtest: venv
+	$(PYTHON) -m ibamix3.sequencer --folder $(BUILD)/seqtest --strict
 
 # drawn core, written from its script and the kit's devices
 layout: $(BUILD)/gds/core.gds

@@ -1,0 +1,41 @@
+import pathlib
+
+import pytest
+
+from ibamix3 import sequencer
+from ibamix3.sequencer import LogError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BENCH = sequencer.TESTS["seq_tb"][1]
+RESET = sequencer.TESTS["seq_reset_tb"][1]
+
+
+def test_passing_logs():
+    assert sequencer.read_log(CASES / "seq_tb_pass.log", BENCH) == {"cases": 2407, "checks": 388795, "failures": 0}
+    figures = sequencer.read_log(CASES / "seq_reset_tb_pass.log", RESET)
+    assert figures["unknown_outputs"] == 0
+    assert figures["samples"] == 2957
+
+
+def test_failures_are_counted():
+    assert sequencer.read_log(CASES / "seq_tb_failures.log", BENCH)["failures"] == 3
+
+
+def test_missing_final_line():
+    with pytest.raises(LogError, match="'failures = N'"):
+        sequencer.read_log(CASES / "seq_tb_truncated.log", BENCH)
+
+
+def test_garbled_line():
+    with pytest.raises(LogError, match="not a count"):
+        sequencer.read_log(CASES / "seq_tb_garbled.log", BENCH)
+
+
+def test_final_line_out_of_place():
+    with pytest.raises(LogError, match="last figure"):
+        sequencer.read_log(CASES / "seq_reset_tb_reordered.log", RESET)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LogError, match="seq_tb.log"):
+        sequencer.read_log(tmp_path / "seq_tb.log", BENCH)
