@@ -111,7 +111,8 @@ run named here has been made only where the README's table of results gives its 
      - serious
      - PD must be held high until VDD and VDDD are valid after every power-up, as the
        README's port table states. No power-on reset is added.
-     - README port table; the sequencer's reset test will start from an unknown state
+     - README port table; the sequencer's reset test (rtl/ibamix3_seq_reset_tb.sv, row
+       ``sequencer_unknowns``) starts ten copies from unknown flops
 
 Review of the changed plan
 --------------------------
@@ -181,8 +182,10 @@ P3. Cases already in the table above are not repeated.
        some flops and not others, so bias_en can fall while READY stays high.
      - minor
      - A minimum PD pulse width of 1 ns is stated in the README's port table. The
-       sequencer's testbench is to apply a short PD pulse.
-     - README port table; the testbench is listed in signoff/pending
+       sequencer's testbench applies PD pulses of 1 to 20 ns at every 0.25 ns of the
+       sequence.
+     - README port table; sequencer bench (rtl/ibamix3_seq_tb.sv, row
+       ``sequencer_bench``)
    * - P2
      - One shared PMOS line kicked by a later feed moves settled lines by 6 to 25 %,
        so READY can rise before the buffer tails are back within 2 %.
