@@ -4,16 +4,36 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq layout extracted venv test wakeup signoff crossings plots clean
+.PHONY: all tables seq seqnet layout extracted venv test wakeup signoff crossings plots clean
 MIXER_RUN := build/signoff/ibamix3.sim.mixer/spec/mixer/typical_flo_8000000000.0
 
-all: seq layout extracted
+all: seq seqnet layout extracted
 
 seq: $(BUILD)/ibamix3_seq
 
 $(BUILD)/ibamix3_seq: rtl/ibamix3_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# sequencer routed by the stock OpenROAD flow, then written as SPICE on the
+# kit's cell netlists for the power-down bench
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/ibamix3_seq/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+seqnet: $(BUILD)/seqnet/ibamix3_seq.spice
+
+# The flow runs from scratch, because ORFS does not track its configuration files.
+$(FLOW_RESULTS)/6_final.odb: rtl/ibamix3_seq.sv $(wildcard flow/*)
+	rm -rf $(BUILD)/flow
+	mkdir -p $(BUILD)
+	flow/run.sh $(BUILD)/flow > $(BUILD)/flow.log 2>&1 || { tail -40 $(BUILD)/flow.log; exit 1; }
+
+$(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
+	mkdir -p $(BUILD)/seqnet
+	ODB=$< CELLS=$(STDCELL_SPICE) OUTPUT=$(BUILD)/seqnet/ibamix3_seq.cdl openroad -no_splash -exit flow/spice.tcl
+	{ echo "* ibamix3 sequencer, routed, on the kit's standard cells"; \
+	  echo ".include $(STDCELL_SPICE)"; \
+	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
 # drawn core, written from its script and the kit's devices
 layout: $(BUILD)/gds/core.gds
@@ -47,7 +67,7 @@ test: venv
 wakeup: seq layout extracted venv
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical
 
-signoff: seq layout extracted venv
+signoff: seq seqnet layout extracted venv
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/ibamix3.toml
 

@@ -1,5 +1,4 @@
 * pdcurrent bench, macro in power-down with CLK and LO running, VDD {vdd} V, VDDD {vddd} V
-* The sequencer runs as its Icarus model, whose supply current is not simulated.
 .include $ROOT/ip/ibamix3.spice
 .include $ROOT/benches/application.inc
 .include $ROOT/benches/harness.inc
@@ -19,8 +18,11 @@ Rclk clk_s clk 50
 Vpd pd_s 0 pwl(0 0 0.2n 0 1n {vddd})
 Rpd pd_s pd 50
 
-* sequencer in Icarus
-.include $ROOT/benches/sequencer.inc
+* sequencer at transistor level from VDDD, its routed netlist on the kit's cells
+* (make seqnet), driving the enables directly
+.include $ROOT/build/seqnet/ibamix3_seq.spice
+Xseq bias_en buf_en clk mix_en pd ready 0 vddd ibamix3_seq
+XCready ready 0 cparasitic c=20f
 
 .options method=gear reltol=1e-4
 .control

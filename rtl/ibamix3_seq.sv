@@ -22,15 +22,14 @@ module ibamix3_seq #(
   localparam int ReadyAt = MixAt + ReadyDelay;
   localparam int Width   = $clog2(ReadyAt + 1);
 
-  // clock gate, transparent while clk is low
-  logic clk_enable;
+  // clock gate
   logic gated_clk;
 
-  always_latch begin
-    if (!clk) clk_enable = !pd;
-  end
-
-  assign gated_clk = clk & clk_enable;
+  ibamix3_seq_clock_gate clock_gate (
+      .clk      (clk),
+      .enable   (!pd),
+      .gated_clk(gated_clk)
+  );
 
   // release synchroniser
   logic [1:0] sync;
@@ -61,5 +60,32 @@ module ibamix3_seq #(
       ready   <= count >= Width'(ReadyAt);
     end
   end
+
+endmodule
+
+// Latch-based clock gate, transparent while clk is low. Synthesis takes the
+// kit's integrated cell, so the latch and the AND stay in one cell and the
+// gated clock cannot glitch after placement.
+module ibamix3_seq_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
