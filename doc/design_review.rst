@@ -73,9 +73,9 @@ run named here has been made only where the README's table of results gives its 
      - The power-down budget counted 2 mm of off devices instead of about 7 mm, and took
        the sequencer's leakage from a Liberty corner characterised at -40 C.
      - minor
-     - Budget stated in squares. The sequencer's leakage is to be simulated at
-       transistor level at 105 C once its routed netlist exists.
-     - pdcurrent bench; the sequencer's own share is listed in signoff/pending
+     - Budget stated in squares. The sequencer's leakage is simulated at transistor
+       level at 105 C from its routed netlist on the kit's cell netlists.
+     - pdcurrent bench at fast_hot with the routed sequencer (``make seqnet``)
    * - R9
      - A reference current fed from VDD would add 100 uA to the power-down current.
      - minor
@@ -95,8 +95,8 @@ run named here has been made only where the README's table of results gives its 
      - A latch-based clock gate at the sequencer's CLK input is closed while PD is high,
        with no extra wake-up cycle. The pdcurrent bench averages both supplies over three
        whole CLK periods from a transient with CLK running.
-     - pdcurrent bench; the sequencer's own current is listed in signoff/pending until
-       its netlist is simulated
+     - pdcurrent bench with the routed sequencer at transistor level and CLK running
+       (2.1 uA from VDDD at fast_hot)
    * - S2
      - At slow_cold READY could rise by count before the tails settle. ``t_wake_ns``
        would still pass, and no row read ``ready_early``.
@@ -174,9 +174,10 @@ P3. Cases already in the table above are not repeated.
        as not to be used, so the RTL latch and AND may be built from separate cells. The
        gate stays glitch-free only if the AND's clock pin does not lag the latch's.
      - minor
-     - To be handled with the flow: keep an integrated clock-gate cell, or check the
-       gating in timing.
-     - listed in signoff/pending with the flow
+     - The RTL's gate is a module that synthesis maps to the kit's integrated cell
+       (sg13g2_lgcp_1), so the latch and the AND stay in one cell. The stock list of
+       cells not to be used limits only what the mapper picks.
+     - flow bench ``clock_gate_cells`` (1) and ``ungated_clock_loads`` (0)
    * - P1
      - A PD pulse shorter than the flops' reset pulse width (0.08 to 0.17 ns) can reset
        some flops and not others, so bias_en can fall while READY stays high.
@@ -196,9 +197,9 @@ P3. Cases already in the table above are not repeated.
      - A closed integrated clock gate still draws about 2.1 uA at 100 MHz and 1.32 V, and
        nine flops behind an ungated clock would draw 22 uA.
      - minor
-     - The clock gate sits at the CLK input ahead of every flop. Its own current goes
-       into the power-down figure once the sequencer's netlist is simulated.
-     - listed in signoff/pending (sequencer supply current)
+     - The clock gate sits at the CLK input ahead of every flop. Its own current is in
+       the power-down figure, from the routed netlist at transistor level.
+     - pdcurrent bench at fast_hot (2.1 uA from VDDD)
 
 Review of the first cut
 -----------------------

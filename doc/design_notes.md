@@ -96,3 +96,15 @@ The suppression budget leaves about 0.7 ps for skew between the three LO buffers
 ## rppd bodies near VDD
 
 At fast_hot the r3_cmc model printed "V(i2,c) voltage is greater than specified by vmax" for a filter resistor, whose body sits near VDD while its control node is the substrate. The kit's documents give no voltage rating between an rppd body and the substrate ("SG13G2 Process Specification" Rev. 1.2, section 2.8 Rppd, and "SG13G2 Layout Rules" Rev. 0.4, section 6.3 Rppd, list sheet resistance, matching and current density only), and the kit's r3_cmc source sets vmax to 9.9e9 V by default. The warning is printed once, during the dynamic gmin stepping of the mixer bench's operating point, next to a singular-matrix note, and a transient of one rppd alone at 2.75 V and at 20 V to its substrate prints nothing. We take it for a Newton excursion. No rating was found to check the filter against, so the item stays in signoff/pending.
+
+## Stock power grid too wide for the sequencer
+
+The first flow run stopped in floorplanning with PDN-0185, insufficient width (46.08 um) to add straps on TopMetal1. The platform's own grid puts rings and straps at a 75.6 um pitch, which needs a core more than about 54 um wide, and the sequencer's 38 cells need a core of 46 um. The flow now takes its own grid (flow/pdn.tcl): Metal1 rails under the rows and 2.2 um TopMetal1 stripes at a 20 um pitch as the supply pins, with no ring and a 4 um core margin. The routed block is 54.8 um by 54.8 um with no violation.
+
+## Testbench race at the PD edge
+
+The first run of the sequencer's testbench reported 138 failures, each from a sample taken in the same time step as a rising PD. The time of the rise was stored by a separate process, so a sample in that step could see PD high while the stored time and the outputs were still those of the step before. The testbench now stores the time in the statement that drives PD, and the run reports no failure over 388,795 checks. No fault was found in the sequencer itself.
+
+## Power-down current with the routed sequencer
+
+With the sequencer's routed netlist on the kit's cell netlists in place of its Icarus model, the power-down bench reads 3.36 uA at fast_hot against 1.23 uA before: 1.23 uA from VDD, as before, and 2.13 uA from VDDD, which is the closed clock gate at 100 MHz and the cells' leakage at 105 C. The run grew from about 7 min to about 16 min of CPU, so the IREF-shunt fault is read by the powerup bench (VDD up with VDDD at 0 V, the same bias state), which gives 223 uA with the shunt off at fast_hot in about 1 min.
