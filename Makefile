@@ -78,22 +78,27 @@ signoff: seq seqnet layout extracted venv
 crossings: seq layout extracted venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m ibamix3.crossings
 
-# datasheet plots from fresh runs at typical: the mixer at 8.0 GHz, the band edge
-# at 8.0833 GHz over a 24 ns window, the wake-up, and the layout
-MIXER_RUN := build/signoff/plots.mixer/spec/mixer/typical_flo_8000000000.0
+# Datasheet plots from a sign-off run's folders (RUN, by default what `make signoff`
+# leaves), the model's sweeps and one band-edge transient at 8.0833 GHz over a
+# coherent 24 ns window; `make signoff` must have run first.
+RUN := build/signoff/ibamix3/spec
 BAND_RUN := build/signoff/plots.band/spec/mixer_band/typical_flo_8083333333.333_tstop_3e-08
-WAKEUP_RUN := build/signoff/plots.wakeup/spec/wakeup/typical
 
-plots: seq layout extracted venv
+plots: model-band model-mismatch
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
-	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0 --at flo=8.0e9 --out build/signoff/plots.mixer
 	$(SIGNOFF) sim signoff/ibamix3.toml mixer_band --corner typical --samples 0 \
 	  --at flo=8.083333333333e9 --at tstop=30e-9 --out build/signoff/plots.band
-	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --at vdd=2.5 --out build/signoff/plots.wakeup
-	$(PYTHON) -m ibamix3.plots spectrum $(MIXER_RUN)/window.txt --output doc/mixer_spectrum.png \
+	$(PYTHON) -m ibamix3.plots spectrum $(RUN)/mixer/typical_flo_8000000000.0/window.txt --output doc/mixer_spectrum.png \
 	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 6 to 22 ns window"
-	$(PYTHON) -m ibamix3.plots wakeup $(WAKEUP_RUN)/wake.txt --output doc/wakeup.png \
+	$(PYTHON) -m ibamix3.plots wakeup $(RUN)/wakeup/typical/wake.txt --output doc/wakeup.png \
 	  --title "wakeup bench, typical, extracted core: PD released at 15.6 ns"
+	$(PYTHON) -m ibamix3.plots band $(MODEL)/band.csv --output doc/band.png \
+	  --window $(RUN)/mixer/typical_flo_8000000000.0/window.txt:6e-9:22e-9 \
+	  --window $(RUN)/mixer/typical_flo_8062500000.0/window.txt:6e-9:22e-9 \
+	  --window $(BAND_RUN)/window.txt:6e-9:30e-9 \
+	  --title "typical: model (line) and mixer bench on the extracted core (points)"
+	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
+	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
 
 # behavioural model at typical, outside CI: one model run, then its sweeps
