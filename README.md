@@ -65,6 +65,18 @@ KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff r
 
 ![core layout](doc/core_layout.png)
 
+## The model
+
+ibamix3/model.py predicts the conversion gain and the fundamental products from block simulations at the same corner, and `python3 -m ibamix3.model_bench` is the `model` bench that makes those simulations, runs the model and compares it with one whole mixer transient. The filter is solved as a linear network at each frequency: the 50 ohm source and the balun, each rppd as its measured two-port, each cap_cmim as its measured admittance, the wiring capacitances read from the extracted core, and each buffer's measured large-signal input admittance at the amplitude that the network gives it. That gives each phase pair's phasor and the opposite-sequence residue. Each buffer moves its phase by its measured crossing delay, and its crossing time gives the commutation efficiency of a tanh edge, x / sinh(x). The quad-emitter capacitance adds to the efficiency at each crossing (eta3 above 1), and the model takes that share from a baseband step in the buffer deck and never caps the sum at 1. Each sub-mixer's Gm is gm / (1 + (gm + gmb + gds) Rs + gds r_e) from its devices' operating point and the degeneration in the netlist. The products, each sub-mixer contributing Gm (2 / n pi) eta_n at n times its switching phase, drive the core's measured 2 x 2 output admittance in parallel with the tank and the next stage.
+
+The model also gives the output-referred 1 dB compression, from a DC sweep of the Gm pair's differential input through which it passes a sine, stated as the real power into the next stage's two 25 ohm resistors. Its noise floor is estimated from .noise, because ngspice has no periodic noise analysis: the core's output current noise with the quads steered is folded from every odd LO harmonic up to the 15th with weight (2 / n pi)^2, the noise with the quads balanced is added for the crossings' share of the period, and the tank loss and the next stage's resistor add theirs. The same run checks that one filter rppd gives 4kTR within 5 % before the floor is printed. `make model-mismatch` draws the filter's R and C, the buffers' delays and the sub-mixers' Gm from spreads measured in fixed-seed block runs (20 samples each) and gives the distribution of suppression, `make model-load` sweeps the next stage's capacitance and the buffer sites' route capacitance, and `make model-band` sweeps the LO band.
+
+## The sequencer
+
+rtl/ibamix3_seq.sv is checked by a self-checking testbench around its own cycle-level reference model (rtl/ibamix3_seq_tb.sv): PD released at every 0.25 ns of the CLK period and 1 ps either side of both edges, PD pulses of 1 to 20 ns starting in every state, and every output compared with the model five times a cycle, with the order, the count of each enable and the clearing by PD checked on every edge. The reset test (rtl/ibamix3_seq_reset_tb.sv) starts ten copies from unknown flops and fails on any unknown output once PD has been asserted. The `sequencer` bench runs both in Icarus and prints their failures and unknown outputs.
+
+flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g2 platform (flow/config.mk, flow/constraint.sdc), with the slow and fast Liberty corners repaired together, its own small power grid and filler cells only. The clock gate is a module that synthesis maps to the kit's integrated clock-gate cell, so its latch and AND stay in one cell. The `flow` bench runs the flow in its own folder, reads the router's violation count, and times the routed netlist with its extracted parasitics at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each alone, with a 5 % derate. `make seqnet` runs the same flow into build/flow and writes the routed netlist on the kit's cell netlists, which the power-down bench simulates at transistor level in place of the Icarus model.
+
 ## Results
 
 The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/core.toml in one CI job (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads; the sign-off command labels such a mixed run "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model does not exist yet.
@@ -118,6 +130,7 @@ The project needs these tools on the machine:
 - ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng bridge).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout, Magic and netgen, which the sign-off command runs for the core's DRC, LVS and extraction.
+- The OpenROAD flow scripts at `$FLOW_HOME` (default /opt/orfs/flow) with their ihp-sg13g2 platform, OpenROAD with OpenSTA (`openroad`, `sta`) and Yosys with its built-in slang front end, for the sequencer's flow.
 - Python 3 with venv. numpy, pytest, gdstk and KLayout's Python module are installed into `.venv` from requirements.txt by the make targets.
 
 ## Use
@@ -130,7 +143,7 @@ The tests of the measurement code:
 
     make test
 
-`make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. Because of the cold crossing rows, `make wakeup` runs the typical corner at 2.5 V and at 2.75 V.
+`make seqtest` runs the sequencer's testbench and reset test, and `make seqnet` routes the sequencer through the OpenROAD flow into build/flow and writes its netlist on the kit's cell netlists for the power-down bench. `make model-band`, `make model-load` and `make model-mismatch` run the model at typical and write its sweeps to build/model, and `make plots` (after `make signoff`) draws the datasheet's plots from that run and the model. `make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. Because of the cold crossing rows, `make wakeup` runs the typical corner at 2.5 V and at 2.75 V.
 
 ## Layout of the repository
 
@@ -138,10 +151,11 @@ The tests of the measurement code:
 |---|---|
 | ip/ | One SPICE subcircuit a block, the core and the analog top |
 | layout/ | The gdstk scripts of the core, the kit's devices, the finger merge and the layout plot |
-| rtl/ | The sequencer |
+| rtl/ | The sequencer, its self-checking testbench and its reset test |
+| flow/ | The sequencer's OpenROAD flow configuration, constraints, power grid and timing script |
 | benches/ | ngspice benches and the application circuit |
 | char/ | Device sweeps and the sizing tables that they generate |
-| ibamix3/ | Python: the spectrum and wake-up measurements |
-| tests/ | pytest tests, with tests/cases/ for our own inputs |
+| ibamix3/ | Python: the spectrum and wake-up measurements, the behavioural model and its bench, the sequencer's and the flow's report readers, the plots |
+| tests/ | pytest tests, with tests/cases/ for our own inputs and tests/faults/ for the planted faults |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table, design notes and plots |
+| doc/ | Datasheet, design review table, design notes, crossings and plots |
