@@ -13,8 +13,6 @@ from ibamix3 import model
 
 SEED = 1
 DRAWS = 2000
-# the transistors' range of mixer.supp_dbc over 20 mismatch samples, extracted core (README)
-TRANSISTOR_SUPPRESSION = (49.3, 76.2)
 
 
 class SpreadError(Exception):
@@ -140,8 +138,6 @@ def summary(rows, spread):
         f"1 % point {np.percentile(suppression, 1):.1f} dBc, median {np.median(suppression):.1f} dBc, "
         f"{np.sum(suppression < 30)} draws under 30 dBc; conversion gain {gain.min():.2f} to {gain.max():.2f} dB.",
         f"Model, first 20 draws: suppression {first.min():.1f} to {first.max():.1f} dBc.",
-        f"Transistors, 20 mismatch samples of the mixer bench on the extracted core: "
-        f"{TRANSISTOR_SUPPRESSION[0]} to {TRANSISTOR_SUPPRESSION[1]} dBc.",
     ]
     return "\n".join(lines) + "\n"
 
