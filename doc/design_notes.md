@@ -108,3 +108,19 @@ The first run of the sequencer's testbench reported 138 failures, each from a sa
 ## Power-down current with the routed sequencer
 
 With the sequencer's routed netlist on the kit's cell netlists in place of its Icarus model, the power-down bench reads 3.36 uA at fast_hot against 1.23 uA before: 1.23 uA from VDD, as before, and 2.13 uA from VDDD, which is the closed clock gate at 100 MHz and the cells' leakage at 105 C. The run grew from about 7 min to about 16 min of CPU, so the IREF-shunt fault is read by the powerup bench (VDD up with VDDD at 0 V, the same bias state), which gives 223 uA with the shunt off at fast_hot in about 1 min.
+
+## Model gain 1.2 dB above the transistors
+
+The first model took the commutation efficiency from each buffer's crossing time alone, as a tanh edge (x / sinh x), plus a first-order quad-emitter term (n omega tau_E)^2 / 2 with tau_E = C_E Vt / I, where C_E was the Gm drain (143 fF) and the extracted emitter wiring (57 fF). It gave eta3 of 1.12, 1.09 and 1.16 and a gain of 7.78, 7.36 and 7.87 dB against the transistors' 6.58, 6.25 and 6.52 dB (model bench, typical, slow_cold, fast_hot), an error of 1.1 to 1.35 dB against the 1.5 dB limit. The emitter node does not follow the LO but slews: at typical the current of one quad half falls from 1.9 mA to 0.25 mA at each crossing, and no closed form that we tried followed the transistors' eta3 (1.07, 1.03, 1.09) over the corners. The buffer deck now steps the baseband by 10 mV a side with the outputs held at VDD and takes harmonic n of each sub-mixer's collector current over its commutated Gm current. The model keeps the crossing-time edge term for each buffer and adds what the transistors give beyond it as the emitter term. It now reads 7.08, 6.80 and 6.89 dB, 0.37 to 0.55 dB above the transistors. About 0.3 dB of what is left comes from the output's differential impedance under switching, 0.2 dB below its static AC value, and from the Gm under switching, 1.2 % below the small-signal formula.
+
+## Buffer delays that differed between edges in the model's deck
+
+In the buffer deck the sines for buffers 1 and 2 started at phases of -120 and -240 degrees, which put those buffers about 0.22 V off their crossing at the operating point. Self-heating held that offset, and their rising and falling delays differed by 0.95 ps either way over the 1.25 ns run. Each sine now starts at VDD and is delayed by a third of a period for each buffer.
+
+## Device currents frozen after reset in ngspice
+
+After `alterparam` and `reset`, the saved `@q[ic]` vectors of the buffer deck kept one value while the node voltages moved. The deck now changes its sources with `alter` and no reset.
+
+## Compression sweep too short under the degeneration fault
+
+With 330 ohm of degeneration the model bench stopped with "the swept transfer curve does not compress by 1 dB", so the degeneration fault gave no model figure. The pair is linear past the first sweep's 1 V. The sweep now covers 1.8 V either way, and the fault gives -6.34 dB at typical.
