@@ -108,3 +108,15 @@ def test_non_finite_value_fails():
     data["filter"]["resistor_y"][3][1][0] = float("nan")
     with pytest.raises(model.ParameterError, match="not finite"):
         model.parse(data)
+
+
+def test_edge_efficiency_against_a_switched_sine():
+    # quad steered by tanh(v / 2 Vt), LO slope set by a 4 ps crossing of +-0.1 V
+    frequency, crossing, window, thermal = 8e9, 4e-12, 0.1, 0.025
+    amplitude = 2 * window / crossing / (2 * np.pi * frequency)
+    phase = 2 * np.pi * np.arange(1 << 16) / (1 << 16)
+    switching = np.tanh(amplitude * np.sin(phase) / (2 * thermal))
+    for harmonic in (1, 3):
+        measured = 2 * abs(np.mean(switching * np.exp(-1j * harmonic * phase)))
+        expected = 4 / (harmonic * np.pi) * model.edge_efficiency(harmonic, frequency, crossing, window, thermal)
+        assert measured == pytest.approx(expected, rel=2e-3)
