@@ -28,6 +28,15 @@ foreach pin [get_pins -of_objects [get_nets clk] -filter {direction == input}] {
 }
 puts "ungated_clock_loads = $ungated"
 
+# registers that no clock reaches, such as behind a miswired clock gate
+set unclocked 0
+foreach pin [all_registers -clock_pins] {
+  if { [llength [get_property $pin clocks]] == 0 } {
+    incr unclocked
+  }
+}
+puts "unclocked_registers = $unclocked"
+
 # size, without the physical-only cells
 set area 0.0
 foreach cell [get_cells *] {

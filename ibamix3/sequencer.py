@@ -47,23 +47,35 @@ def read_log(path, names):
     return figures
 
 
-def run(root, folder, name, source, names):
-    """Compile one testbench with the RTL into folder, run it there and read its log."""
+def simulate(folder, name, sources, options=(), allowed=None):
+    """Compile one testbench with its design into folder and run it there; its log's path.
+
+    Any compiler message fails the run, except those that the pattern allowed matches whole.
+    """
     binary = folder / name
     log = folder / f"{name}.log"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), str(root / RTL), str(root / source)],
+        ["iverilog", "-g2012", *options, "-o", str(binary), *map(str, sources)],
         capture_output=True, text=True)
-    (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
+    messages = compiled.stdout + compiled.stderr
+    (folder / f"{name}.compile.log").write_text(messages)
     if compiled.returncode != 0:
-        raise LogError(f"{source} does not compile:\n{compiled.stderr.strip()}")
+        raise LogError(f"{name} does not compile:\n{compiled.stderr.strip()}")
+    unexpected = [line.strip() for line in messages.splitlines()
+                  if line.strip() and not (allowed and allowed.fullmatch(line.strip()))]
+    if unexpected:
+        raise LogError(f"{name} compiles with {len(unexpected)} messages, the first: {unexpected[0]}")
 
     with open(log, "w") as output:
         simulated = subprocess.run(["vvp", "-n", binary.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
     if simulated.returncode != 0:
         raise LogError(f"vvp {name} exited with {simulated.returncode}, see {log}")
-    return read_log(log, names)
+    return log
+
+
+def run(folder, name, sources, names, options=(), allowed=None):
+    return read_log(simulate(folder, name, sources, options, allowed), names)
 
 
 def main(argv=None):
@@ -77,8 +89,10 @@ def main(argv=None):
     folder = pathlib.Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        bench = run(root, folder, "seq_tb", *TESTS["seq_tb"])
-        reset = run(root, folder, "seq_reset_tb", *TESTS["seq_reset_tb"])
+        source, names = TESTS["seq_tb"]
+        bench = run(folder, "seq_tb", [root / RTL, root / source], names)
+        source, names = TESTS["seq_reset_tb"]
+        reset = run(folder, "seq_reset_tb", [root / RTL, root / source], names)
         if bench["checks"] == 0 or reset["samples"] == 0:
             raise LogError("a testbench finished without checking anything")
     except (LogError, OSError) as error:

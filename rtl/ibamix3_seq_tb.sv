@@ -5,11 +5,11 @@
 // outputs from that count. The outputs are compared with it five times a
 // cycle, and every rise and fall is checked as it happens against the release,
 // the enable order and PD.
-module ibamix3_seq_tb;
-
-  localparam int BufDelay = 2;
-  localparam int MixDelay = 2;
-  localparam int ReadyDelay = 2;
+module ibamix3_seq_tb #(
+    parameter int BufDelay   = 2,
+    parameter int MixDelay   = 2,
+    parameter int ReadyDelay = 2
+);
 
   localparam realtime Period = 10.0;
   localparam realtime FirstRise = Period / 2;
@@ -26,11 +26,17 @@ module ibamix3_seq_tb;
   logic bias_en, buf_en, mix_en, ready;
   wire [3:0] outputs = {ready, mix_en, buf_en, bias_en};
 
+  // A routed netlist has its enable delays fixed at synthesis, so the
+  // gate-level run sets this testbench's parameters to those values instead.
+`ifdef GATE_LEVEL
+  ibamix3_seq dut (
+`else
   ibamix3_seq #(
       .BufDelay  (BufDelay),
       .MixDelay  (MixDelay),
       .ReadyDelay(ReadyDelay)
   ) dut (
+`endif
       .clk,
       .pd,
       .bias_en,
@@ -220,7 +226,8 @@ module ibamix3_seq_tb;
       check(rose_at[index] >= 0.0, {name(index), " never rose after the last release"});
     if (rose_at[3] >= 0.0)
       check(rose_at[3] - released_at >= (ReadyEdge - 1) * Period && rose_at[3] - released_at <= ReadyEdge * Period,
-            $sformatf("READY rose %0.3f ns after release, not 8 to 9 periods", rose_at[3] - released_at));
+            $sformatf("READY rose %0.3f ns after release, not %0d to %0d periods", rose_at[3] - released_at,
+                      ReadyEdge - 1, ReadyEdge));
   endtask
 
   // stimulus
@@ -277,6 +284,23 @@ module ibamix3_seq_tb;
   realtime pulse_width[5] = '{MinPulse, 1.25, 2.5, 5.0, 20.0};
   localparam realtime PulseRelease = 0.5;
 
+  // PD held low for many cycles after READY, long enough for a counter that
+  // wraps and drops an enable to show, then asserted
+  task automatic long_case(int cycles);
+    cases++;
+    case_name = $sformatf("%0d cycles after READY", cycles);
+    to_phase(PulseRelease);
+    pd = 1'b0;
+    run_out();
+    repeat (cycles) begin
+      @(posedge clk);
+      #(Period / 2);
+      check(outputs === 4'b1111, {"not every output high: ", show(outputs)});
+    end
+    hold_pd(3, 6.1);
+    check(outputs === 4'b0000, {"PD high for three cycles: ", show(outputs)});
+  endtask
+
   initial begin
     pd = 1'bx;
     #1 assert_pd();
@@ -301,6 +325,8 @@ module ibamix3_seq_tb;
           pulse_case(PulseRelease, Period - PulseRelease + cycle * Period - pulse_width[width], pulse_width[width]);
       end
     end
+
+    long_case(1000);
 
     $display("cases = %0d", cases);
     $display("checks = %0d", checks);

@@ -73,9 +73,9 @@ The model also gives the output-referred 1 dB compression, from a DC sweep of th
 
 ## The sequencer
 
-rtl/ibamix3_seq.sv is checked by a self-checking testbench around its own cycle-level reference model (rtl/ibamix3_seq_tb.sv): PD released at every 0.25 ns of the CLK period and 1 ps either side of both edges, PD pulses of 1 to 20 ns starting in every state, and every output compared with the model five times a cycle, with the order, the count of each enable and the clearing by PD checked on every edge. The reset test (rtl/ibamix3_seq_reset_tb.sv) starts ten copies from unknown flops and fails on any unknown output once PD has been asserted. The `sequencer` bench runs both in Icarus and prints their failures and unknown outputs.
+rtl/ibamix3_seq.sv is checked by a self-checking testbench around its own cycle-level reference model (rtl/ibamix3_seq_tb.sv): PD released at every 0.25 ns of the CLK period and 1 ps either side of both edges, PD pulses of 1 to 20 ns starting in every state, a wake-up held for 1,000 cycles after READY (long enough to see a counter that wraps and drops an enable), and every output compared with the model five times a cycle, with the order, the count of each enable and the clearing by PD checked on every edge. The reset test (rtl/ibamix3_seq_reset_tb.sv) starts ten copies from unknown flops and fails on any unknown output once PD has been asserted. The `sequencer` bench runs both in Icarus and prints their failures and unknown outputs.
 
-flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g2 platform (flow/config.mk, flow/constraint.sdc), with the slow and fast Liberty corners repaired together, its own small power grid and filler cells only. The clock gate is a module that synthesis maps to the kit's integrated clock-gate cell, so its latch and AND stay in one cell. The `flow` bench runs the flow in its own folder, reads the router's violation count, and times the routed netlist with its extracted parasitics at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each alone, with a 5 % derate. `make seqnet` runs the same flow into build/flow and writes the routed netlist on the kit's cell netlists, which the power-down bench simulates at transistor level in place of the Icarus model.
+flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g2 platform (flow/config.mk, flow/constraint.sdc), with the slow and fast Liberty corners repaired together, its own small power grid and filler cells only. The clock gate is a module that synthesis maps to the kit's integrated clock-gate cell, so its latch and AND stay in one cell. The `flow` bench runs the flow in its own folder, reads the router's violation count, and times the routed netlist with its extracted parasitics at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each alone, with a 5 % derate. Timing also counts the flip-flops that no clock reaches, as a miswired clock gate would leave them. Because the RTL benches only see the behavioural clock gate, the bench runs the testbench and the reset test again in Icarus on the routed netlist (6_final.v), on the kit's standard-cell Verilog models, and prints their failures and unknown outputs as gate_failures and gate_unknown_outputs. Synthesis fixes the enable delays (BufDelay, MixDelay, ReadyDelay) at the RTL's defaults, so the bench reads those defaults and sets the testbench's parameters to them, and `GATE_LEVEL` makes the testbench instantiate the netlist without parameters. The models' specify delays are zero and Icarus ignores them. The netlist holds no filler cells. `make seqnet` runs the same flow into build/flow and writes the routed netlist on the kit's cell netlists, which the power-down bench simulates at transistor level in place of the Icarus model.
 
 ## Results
 
