@@ -338,3 +338,120 @@ gives -41.8 dB), unextracted wire resistance in the rails and bus (at most 1.3 d
 rotation), follower stability against the filter's source conductance, follower DC
 drop, the buffer tail's slew at ss and -40 C, and Magic's handling of the MIM and
 bipolar devices.
+
+Review of the model and the sequencer's flow
+--------------------------------------------
+
+The behavioural model, the sequencer's testbench and reset test, its OpenROAD flow, the
+routed sequencer in the power-down bench and the move of the IREF-shunt fault to the
+power-up bench were reviewed by one reviewer who saw only the specification and the
+changed plan. The reviewer worked cases by hand, in Python, and in small ngspice decks of
+single kit devices and standard cells (a Gm pair, a level shifter, flops and the clock
+gate). No project bench, netlist or code was read or run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Every functional check ran the RTL, where the clock gate is a behavioural latch
+       and AND, while synthesis takes the kit's integrated cell. A slip in that instance
+       (its CLK and GATE pins swapped) leaves GCLK at 0 after release, so READY never
+       rises, yet the RTL benches pass, timing sees unclocked flops with no negative
+       slack, and the power-down current does not change.
+     - serious
+     - The flow bench now runs the testbench and the reset test again in Icarus on the
+       routed netlist with the kit's standard-cell Verilog models, at the parameters that
+       synthesis fixed, and timing counts the registers that no clock reaches. The slip
+       is a planted fault: the routed netlist then gives 178,060 failed checks and 9
+       unclocked register pins, while the RTL benches still pass. The flow bench also
+       stopped on OpenSTA's warning of unclocked pins before the count existed, so the
+       slip was never silent, but only as a run that could not be read.
+     - flow bench rows ``sequencer_gate_bench``, ``sequencer_gate_unknowns`` and
+       ``sequencer_unclocked``; fault ``clock_gate_pins_swapped``
+   * - G2
+     - A plain cross-coupled level shifter with both inputs at 0 V (VDD up, VDDD
+       absent) comes up by mismatch: 2 % on one PMOS width or 0.5 fF on one node sends
+       an enable to VDD, so a nominal power-up run can pass while a real part comes up
+       enabled.
+     - minor
+     - The shifters are not plain latches. A weak pull-up on lsb and an NMOS on ls
+       gated by lsb leave off as the only state that holds while VDDD is absent (see
+       the design note on the level shifters). The power-up row is now also held in
+       every sample of a 20-sample mismatch run.
+     - powerup bench ``powerup_current`` at every corner and
+       ``powerup_current_mismatch`` (20 samples)
+   * - G3
+     - An efficiency above 1 cannot come from commutation alone, and the model takes
+       the quad-emitter share from the transistors in its buffer deck. At the deck's
+       amplitude the edge term cancels, so an error in the edge formula is invisible to
+       the agreement row, and about 0.3 dB of the model's 0.37 to 0.55 dB error sits
+       in that share.
+     - minor
+     - None in the model. The emitter share is measured at the same corner and labelled
+       so in the README; it is the baseband-dependent charge of the emitter capacitance
+       at each crossing, which the transistors show. The edge formula now has its own
+       test against a tanh-switched sine.
+     - tests/test_model.py ``test_edge_efficiency_against_a_switched_sine``; model
+       bench ``model_agreement``
+   * - G4
+     - The ten-times degeneration moves the model's gain below -6 dB by a thin margin
+       at typical and not at all at fast_hot.
+     - minor
+     - None; the row sits at the specification's limit and the design is not changed
+       to widen the margin. In CI the fault gave -6.34, -6.98 and -5.87 dB at typical,
+       slow_cold and fast_hot (transistors -6.74, -7.46 and -6.10 dB, each with the
+       model within 0.5 dB), so it is caught at two corners of three.
+     - fault ``degeneration_model`` on ``model_gain_floor``
+   * - G5
+     - The model's output compression comes from the Gm pair alone. At -8 dBm each
+       collector swings 0.63 to 0.69 V below VDD, which forward-biases the quads'
+       base-collector junctions and would compress the output first.
+     - minor
+     - None. The figure is a stretch row with no limit, and the datasheet states that it
+       is the Gm pair's compression and leaves out the quads and the output swing. A
+       whole-mixer sweep of the baseband level was not run.
+     - datasheet, electrical characteristics
+   * - G6
+     - The noise estimate weights the balanced .noise run by the crossings' share of the
+       period from the +-0.1 V window, which counts it 2.9 to 4.6 dB too high at 27 C,
+       and a fold over |f - n f_LO| alone would miss the upper images (3.1 dB).
+     - minor
+     - The model folds over odd n from -15 to 15, so both images are in. The balanced
+       share is left as it is and overstates the floor, which is labelled as estimated
+       from .noise.
+     - model bench ``noise_est_nv_rthz``; README, datasheet
+   * - G7
+     - The power-down run with the routed sequencer takes about 16 min on one core and
+       sets CI's critical path. Averaging 75 to 105 ns after the supply ramp is not a
+       DC state.
+     - minor
+     - None. Idle current is taken from a transient because a failed operating point in
+       ngspice silently becomes a transient one and leaves latches metastable. The
+       figure, 3.36 uA against 20 uA, has a wide margin. CI's time is in the README.
+     - pdcurrent bench at fast_hot
+   * - G8
+     - At about 160 checks a case the testbench runs only tens of cycles after READY, so
+       a counter that wraps after 32 or more cycles and drops the enables would pass.
+     - minor
+     - One case holds PD low for 1,000 cycles after READY and then asserts it. A
+       sequencer whose counter wraps at 32 passed the old testbench and fails the new one
+       with 1,519 failed checks.
+     - sequencer bench ``sequencer_bench``
+
+Checked and found sound in the same review: the factor 2 / (n pi) per sideband and the
+three-phase sum (3 for n = 3, 9, 15 and 0 for n = 1, 5, 7, 11, 13), the Gm convention
+against Zd / 2, the Gm formula with degeneration and the quad's emitter resistance, the
+edge formula against an FFT to four digits, the noise figures' unit conversion, the
+mismatch spreads (a 20-sample minimum of about 50.7 dBc predicted against 49.3 dBc run),
+the hold corner (fast at -40 C is the faster), the clock gate with PD released near a CLK
+edge (a full or a late GCLK pulse and no runt), the PD exceptions in the constraints, the
+flops' reset pulse width against the 1 ns minimum PD pulse, and the flops' outputs with
+VDDD ramping beside PD (under 71 mV). At ss and 1.08 V the cells are 4.5 % slower at
+-40 C than at 125 C, so the slow Liberty corner is not the slowest; against 4.1 ns of
+setup slack this costs at most about 0.3 ns and is not checked in the flow.

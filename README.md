@@ -79,7 +79,7 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g
 
 ## Results
 
-The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/core.toml in one CI job (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads; the sign-off command labels such a mixed run "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model does not exist yet.
+The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/core.toml in one CI job (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Two kinds of row were added after that job, the sequencer's checks on its routed netlist and the power-up current over mismatch, and their figures come from `signoff sim` runs of the flow and powerup benches. Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads; the sign-off command labels such a mixed run "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model's figures come from the model bench of the same run, with its parameters from block simulations of the extracted core, the buffers and the bias at each corner, and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,18 @@ The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/co
 | Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.3 to 76.2 dBc | | | extracted core | mixer, seeds 1 to 20 |
 | Conversion gain, same 20 samples | | 6.30 to 6.73 dB | | | extracted core | mixer, seeds 1 to 20 |
 | Active power, both supplies | at most 115 mW at typical | 104.8 mW | 86.4 mW | 123.7 mW | extracted core | mixer |
-| Power-down current, both supplies | at most 20 uA at fast_hot | | | 1.23 uA | extracted core | pdcurrent |
+| Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.36 uA | extracted core, routed sequencer on the kit's cell netlists | pdcurrent |
+| Model against transistors on conversion gain | at most 1.5 dB | 0.50 dB | 0.55 dB | 0.37 dB | model against extracted core | model |
+| Conversion gain, f_LO 8.0 GHz (stretch: at least 0 dB) | | 7.08 dB | 6.80 dB | 6.89 dB | model | model |
+| Output 1 dB compression, into the next stage's 25 ohm resistors (stretch, no limit) | | -8.15 dBm | -8.62 dBm | -7.87 dBm | model, Gm pair only | model |
+| Fundamental suppression, f_LO 8.0 GHz | | 64.1 dBc | 68.0 dBc | 74.6 dBc | model | model |
+| Output noise floor, estimated from .noise | | 19.4 nV/rtHz | 17.5 nV/rtHz | 20.9 nV/rtHz | model | model |
+| Sequencer testbench and reset test, failed checks | 0 | 0 of 388,795 checks | | | RTL | sequencer |
+| Sequencer outputs unknown after PD from unknown flops | 0 | 0 | | | RTL | sequencer |
+| Route violations after detailed routing | 0 | 0 | | | routed sequencer | flow |
+| Worst setup or hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.40 ns (slow), 0.14 ns (fast), both hold | | | routed sequencer | flow |
+| Testbench and reset test on the routed netlist, failed checks and unknown outputs | 0 | 0 and 0 | | | routed sequencer, kit cell models | flow |
+| Flip-flops that no clock reaches | 0 | 0 | | | routed sequencer | flow |
 
 The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 6.75 dB, 91.55 ns and READY after the currents settled (76.7 ns), each held by a row of our own. Our other rows, all met in the same run:
 
@@ -106,6 +117,8 @@ The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' wo
 | Smallest LO at a buffer input | at least 450 mV | 482 mV | 469 mV | 498 mV | ppf schematic |
 | Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.035 to 0.484 ps | | | extracted core |
 | Supply current with VDD up and VDDD at 0 V | at most 20 uA | 3.9 uA | 3.3 uA | 4.7 uA | extracted core |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 3.93 to 3.97 uA | | | extracted core |
+| Model's gain at the specification's limit | at least -6 dB | 7.08 dB | 6.80 dB | 6.89 dB | model |
 
 The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. The mixer bench also prints the spurs for a spur table, each the weaker wanted sideband over the stronger spur (no limit):
 
@@ -118,9 +131,22 @@ The lobuf, submix and bias rows are in spec/table.md of the run and were all met
 
 Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V) by `make crossings`, whose tables are in doc/crossings.md. Every row was met there except active power at ss, -40 C and 2.75 V (116.6 mW), a row that the specification sets at the typical corner only. The spectrum of the mixer bench's window at typical and 8.0 GHz in that CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
 
-The CI job took 34.5 min of wall time and 177 min of CPU on 8 cores (an earlier clean-clone run of the same benches took 34.9 min and 171 min). `signoff run` took 33.9 min, of which 26.4 min were the macro's benches and 7.5 min its two planted faults; the core's own run (DRC, LVS, extraction, its rows and its layout fault) took about 1.5 min beside it. The critical path is the wake-up run at the cold crossing, which the sign-off command starts after the 20 mismatch samples. In that run one wakeup run took 10.8 to 12.0 min of wall time, one mixer run 3.2 to 3.3 min, the pdcurrent run 6.7 min and one skew sample 0.4 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
+`signoff run` on signoff/ibamix3.toml ends with SIGNOFF PASS: all 44 rows of the specification and our own were met, and every planted fault was caught. The pending list holds only ppf_rppd_vmax and wakeup_schematic_probes, under which nothing fails.
 
-Three planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run: the IREF power-down shunt left off (218 uA at fast_hot, failing the power-down row), the sub-mixer degeneration at ten times its value in the netlist and the layout alike (-6.1 to -7.6 dB at the six corner and LO points, failing the conversion-gain row), and one filter resistor drawn short (LVS of the core fails). The faults that are not built yet are on the pending list.
+The CI job (`bash .ci/run` on a clean clone of the commit before the gate-level checks and the power-up mismatch row) took 41.6 min of wall time on 8 cores, of which 1.7 min were the build (the sequencer's flow included) and 39.9 min `signoff run`: 30.3 min for the macro's benches and 9.5 min for its planted faults, with the core's own run beside them. The critical path is the power-down run at fast_hot, 16.4 min on one core with the routed sequencer at transistor level, which the sign-off command starts after the 20 mismatch samples of the mixer (13.9 min in). The cold-crossing wake-up run took 12.6 min, a wakeup run at a corner 10.9 to 12.5 min, a model run 4.8 to 7.1 min, a mixer run 3.2 to 5.0 min, the flow bench 2.2 min and a power-up run 1.4 to 1.7 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
+
+Planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run:
+
+| Fault | Caught by | Figure with the fault |
+|---|---|---|
+| IREF power-down shunt left off (bias cell) | powerup_current | 219 to 223 uA at the three corners |
+| Sub-mixer degeneration at ten times its value, netlist and layout alike | conversion_gain | -6.1 to -7.6 dB at the six corner and LO points |
+| The same, on the model | model_gain_floor | -6.34, -6.98 and -5.87 dB at typical, slow_cold and fast_hot (transistors -6.74, -7.46 and -6.10 dB) |
+| buf_en and mix_en in swapped order (RTL) | sequencer_bench | 55,081 failed checks |
+| The clock gate's CLK and GATE pins swapped in its synthesised branch | sequencer_gate_bench | 178,060 failed checks on the routed netlist (flow bench run on a patched copy; the RTL benches still pass) |
+| One filter resistor drawn short (layout) | LVS of the core | no match |
+
+The IREF fault is read by the short power-up bench, whose VDD-up, VDDD-at-0 state holds the bias exactly as power-down does; the power-down bench took 6.7 min with the Icarus sequencer and read 218 uA with the shunt off, and takes about 16 min with the routed one.
 
 ## Tools
 

@@ -124,3 +124,11 @@ After `alterparam` and `reset`, the saved `@q[ic]` vectors of the buffer deck ke
 ## Compression sweep too short under the degeneration fault
 
 With 330 ohm of degeneration the model bench stopped with "the swept transfer curve does not compress by 1 dB", so the degeneration fault gave no model figure. The pair is linear past the first sweep's 1 V. The sweep now covers 1.8 V either way, and the fault gives -6.34 dB at typical.
+
+## A clock-gate slip seen only as an unreadable timing run
+
+With the clock-gate cell's CLK and GATE pins swapped in its synthesised branch, GCLK holds the level that CLK had when PD fell, so the routed sequencer never raises an enable. Every functional check ran the RTL's behavioural branch and passed. The flow bench stopped on OpenSTA's warning of 9 unclocked register pins, so the slip was not silent, but it showed only as a bench that could not be read, not as a failed figure. The flow bench now runs the testbench and the reset test again on the routed netlist with the kit's cell models (178,060 failed checks with the slip), and timing counts the unclocked registers as a figure. OpenSTA's warnings of unclocked pins and of unconstrained endpoints are taken only when that count is above zero, and any other warning still stops the bench.
+
+## Gate-level compile of the routed sequencer
+
+The first compile of the testbench with the routed netlist and the kit's cell models gave 74 errors. Icarus took every module of the cell library as a top level, and the testbench's parameter override did not fit the netlist, which has none. The cell models are now read as libraries (-l), the netlist is instantiated without parameters, and the synthesised delays are passed to the testbench with -P, which Icarus refuses for a parameter that does not exist. Icarus also prints 68 notices that it does not support some of the models' specify paths; it ignores the specify blocks, whose delays are zero, and only that notice from that file is let through.
