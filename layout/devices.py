@@ -33,6 +33,7 @@ LABEL = 25
 
 _layout = None
 _cache = {}
+_scratch = None
 
 
 def _kit_layout():
@@ -40,6 +41,13 @@ def _kit_layout():
     if _layout is None:
         sys.path[:0] = [str(PCELLS), str(PCELLS / "pycell4klayout-api/source/python")]
         import klayout.db as db
+
+        # The kit's library writes its preprocessed modules under fixed names in the
+        # temp folder and removes them, so two builds at once break each other. Each
+        # build gets a temp folder of its own.
+        global _scratch
+        _scratch = tempfile.TemporaryDirectory(prefix="sg13g2_pycells_")
+        tempfile.tempdir = _scratch.name
         import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
         _layout = db.Layout()

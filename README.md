@@ -135,6 +135,8 @@ Each block's shortest bench and the mixer bench were also run once, outside CI, 
 
 The CI job (`bash .ci/run` on a clean clone of the commit before the gate-level checks and the power-up mismatch row) took 41.6 min of wall time on 8 cores, of which 1.7 min were the build (the sequencer's flow included) and 39.9 min `signoff run`: 30.3 min for the macro's benches and 9.5 min for its planted faults, with the core's own run beside them. The critical path is the power-down run at fast_hot, 16.4 min on one core with the routed sequencer at transistor level, which the sign-off command starts after the 20 mismatch samples of the mixer (13.9 min in). The cold-crossing wake-up run took 12.6 min, a wakeup run at a corner 10.9 to 12.5 min, a model run 4.8 to 7.1 min, a mixer run 3.2 to 5.0 min, the flow bench 2.2 min and a power-up run 1.4 to 1.7 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
 
+A later clean-clone run with every row above (the gate-level rows and the power-up mismatch row added) took 49.6 min of wall time and 219 min of CPU on 8 cores: 2.0 min of build, 28.0 min for the macro's 48 rows, all met, and 19.3 min for its five faults. The degeneration fault's six mixer runs ran two at a time there and set that stage's length. Its second fault stopped in its build, because the two degeneration faults rebuilt the layout at once and the kit's PCell library wrote its temporary files under fixed names (see the design notes); each layout build now has a temp folder of its own.
+
 Planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run:
 
 | Fault | Caught by | Figure with the fault |

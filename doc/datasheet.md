@@ -67,6 +67,8 @@ PD is the sequencer's only reset. It must be held high from power-up until VDD a
 
 While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises bias_en on the third CLK edge, buf_en and mix_en two cycles apart after it, and READY two cycles after mix_en. READY therefore rises 8 to 9 CLK periods after the release, and every tail current is within 2 % of its final value before it does. Asserting PD clears every enable and READY at once.
 
+The plot is the wakeup bench at typical (extracted core). The supplies ramp up with PD high, PD is released at 15.6 ns, the buffer tails and follower sinks come on near 70 ns and the mixer tails near 90 ns, each shown as its mean over one LO period against its final value, and READY rises at 107.2 ns, 91.55 ns after the release.
+
 ![wake-up](wakeup.png)
 
 ## Electrical characteristics

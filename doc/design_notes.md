@@ -132,3 +132,7 @@ With the clock-gate cell's CLK and GATE pins swapped in its synthesised branch, 
 ## Gate-level compile of the routed sequencer
 
 The first compile of the testbench with the routed netlist and the kit's cell models gave 74 errors. Icarus took every module of the cell library as a top level, and the testbench's parameter override did not fit the netlist, which has none. The cell models are now read as libraries (-l), the netlist is instantiated without parameters, and the synthesised delays are passed to the testbench with -P, which Icarus refuses for a parameter that does not exist. Icarus also prints 68 notices that it does not support some of the models' specify paths; it ignores the specify blocks, whose delays are zero, and only that notice from that file is let through.
+
+## Two layout builds at once broke the kit's PCell library
+
+With two faults that rebuild the layout (the degeneration fault on the conversion gain and on the model), the sign-off command ran both builds at once, and one stopped in the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes each preprocessed PCell module under a fixed name in the temp folder and removes it after loading, so the second build removed the first build's file. layout/devices.py now gives each build a temp folder of its own before the library is loaded. Two builds side by side then give the same core as one build, polygon for polygon.
