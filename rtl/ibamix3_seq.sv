@@ -2,12 +2,14 @@
 
 // Wake-up sequencer of ibamix3. PD resets every flop asynchronously and
 // closes a latch-based clock gate, so the flops see no clock in power-down.
-// Release of PD passes two synchroniser flops, then bias_en, buf_en, mix_en
-// and READY rise in that order, each a parameter's count of cycles apart.
+// bias_en follows PD at once, because the bias mirrors need no clock. Release
+// of PD then passes a two-flop synchroniser into a shift chain that raises
+// buf_en, mix_en and READY in that order, each a parameter's count of CLK
+// edges after the one before.
 module ibamix3_seq #(
     parameter int BufDelay   = 2,
-    parameter int MixDelay   = 2,
-    parameter int ReadyDelay = 2
+    parameter int MixDelay   = 1,
+    parameter int ReadyDelay = 1
 ) (
     input  logic clk,
     input  logic pd,
@@ -20,7 +22,11 @@ module ibamix3_seq #(
   localparam int BufAt   = BufDelay;
   localparam int MixAt   = BufAt + MixDelay;
   localparam int ReadyAt = MixAt + ReadyDelay;
-  localparam int Width   = $clog2(ReadyAt + 1);
+
+  // buf_en can come no earlier than the synchroniser's output
+  if (BufDelay < 2 || MixDelay < 1 || ReadyDelay < 1) begin : delays_out_of_range
+    $error("ibamix3_seq needs BufDelay >= 2, MixDelay >= 1 and ReadyDelay >= 1");
+  end
 
   // clock gate
   logic gated_clk;
@@ -31,35 +37,21 @@ module ibamix3_seq #(
       .gated_clk(gated_clk)
   );
 
-  // release synchroniser
-  logic [1:0] sync;
-  logic released;
+  // release synchroniser and enable chain
+  // Stage n is high from the (n + 1)th gated edge after release. Stages 0 and 1
+  // are the synchroniser, so nothing reads stage 0 but stage 1.
+  logic [ReadyAt-1:0] stage;
 
   always_ff @(posedge gated_clk or posedge pd) begin
-    if (pd) sync <= 2'b00;
-    else sync <= {sync[0], 1'b1};
+    if (pd) stage <= '0;
+    else stage <= {stage[ReadyAt-2:0], 1'b1};
   end
 
-  assign released = sync[1];
-
-  // enable sequence
-  logic [Width-1:0] count;
-
-  always_ff @(posedge gated_clk or posedge pd) begin
-    if (pd) begin
-      count   <= '0;
-      bias_en <= 1'b0;
-      buf_en  <= 1'b0;
-      mix_en  <= 1'b0;
-      ready   <= 1'b0;
-    end else if (released) begin
-      if (count != Width'(ReadyAt)) count <= count + 1'b1;
-      bias_en <= 1'b1;
-      buf_en  <= count >= Width'(BufAt);
-      mix_en  <= count >= Width'(MixAt);
-      ready   <= count >= Width'(ReadyAt);
-    end
-  end
+  // enables
+  assign bias_en = !pd;
+  assign buf_en  = stage[BufAt-1];
+  assign mix_en  = stage[MixAt-1];
+  assign ready   = stage[ReadyAt-1];
 
 endmodule
 

@@ -10,7 +10,7 @@ module ibamix3_seq_reset_tb;
   localparam realtime Period = 10.0;
   localparam realtime Settle = 0.2;
   localparam realtime Step = 0.5;
-  localparam realtime RunOut = 12 * Period;
+  localparam realtime RunOut = 8 * Period;
   localparam int MaxReports = 20;
 
   logic clk = 1'b0;

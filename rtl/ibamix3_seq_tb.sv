@@ -1,14 +1,14 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of the wake-up sequencer. A cycle-level reference
-// model counts the CLK edges taken since PD was released and gives the four
-// outputs from that count. The outputs are compared with it five times a
-// cycle, and every rise and fall is checked as it happens against the release,
-// the enable order and PD.
+// model counts the CLK edges taken since PD was released and gives the three
+// clocked outputs from that count, while bias_en follows PD alone. The outputs
+// are compared with it five times a cycle, and every rise and fall is checked
+// as it happens against the release, the enable order and PD.
 module ibamix3_seq_tb #(
     parameter int BufDelay   = 2,
-    parameter int MixDelay   = 2,
-    parameter int ReadyDelay = 2
+    parameter int MixDelay   = 1,
+    parameter int ReadyDelay = 1
 );
 
   localparam realtime Period = 10.0;
@@ -17,7 +17,7 @@ module ibamix3_seq_tb #(
   localparam realtime Step = Period / StepsPerPeriod;
   localparam realtime MinPulse = 1.0;
 
-  // every output must follow a CLK edge or a PD rise within this
+  // every output must follow a CLK edge or a PD edge within this
   localparam realtime Settle = 0.2;
   localparam int MaxReports = 20;
 
@@ -66,7 +66,8 @@ module ibamix3_seq_tb #(
   endtask
 
   // reference model
-  localparam int BiasEdge = 3;
+  // bias_en has no edge of its own, and buf_en's count starts at the release.
+  localparam int BiasEdge = 0;
   localparam int BufEdge = BiasEdge + BufDelay;
   localparam int MixEdge = BufEdge + MixDelay;
   localparam int ReadyEdge = MixEdge + ReadyDelay;
@@ -109,7 +110,6 @@ module ibamix3_seq_tb #(
   end
 
   always @(negedge pd) begin
-    released_at = $realtime;
     taken = 0;
     took_release_edge = 1'b0;
     edge_at_release = clk_rose_at == $realtime;
@@ -144,10 +144,11 @@ module ibamix3_seq_tb #(
           $sformatf("%0d edges after release, expected %s, got %s", taken, show(without_edge), show(outputs)));
   endtask
 
-  // Five samples a cycle. Samples within Settle of a PD rise are left to the
-  // prompt-clear check below.
+  // Five samples a cycle. Samples within Settle of a PD edge are left to the
+  // prompt checks below.
   task automatic sample();
     if (pd_rose_at >= 0.0 && $realtime - pd_rose_at < Settle) return;
+    if (released_at >= 0.0 && $realtime - released_at < Settle) return;
     compare();
   endtask
 
@@ -165,11 +166,19 @@ module ibamix3_seq_tb #(
     check(outputs === 4'b0000, {$sformatf("%0.1f ns after PD rose: ", Settle), show(outputs)});
   end
 
+  // prompt bias_en
+  always @(negedge pd) begin
+    #(Settle);
+    if (pd === 1'b0) check(bias_en === 1'b1, $sformatf("bias_en low %0.1f ns after PD fell", Settle));
+  end
+
   // edge checks
   realtime rose_at[4];
   int rose_on[4];
 
-  always @(negedge pd) foreach (rose_at[index]) rose_at[index] = -1.0;
+  // Cleared on PD's rise rather than its release, because bias_en rises in the
+  // same step as the release and could be seen before the release is.
+  always @(posedge pd) foreach (rose_at[index]) rose_at[index] = -1.0;
   initial foreach (rose_at[index]) rose_at[index] = -1.0;
 
   function automatic int edge_index(realtime moment);
@@ -184,15 +193,21 @@ module ibamix3_seq_tb #(
     check(pd === 1'b0, {name(index), " rose while PD was high"});
     if (pd !== 1'b0) return;
 
-    // CLK edges counted from the release, independently of the model
-    edges = edge_index($realtime) - edge_index(released_at);
-    since_edge = $realtime - (FirstRise + edge_index($realtime) * Period);
-    check(since_edge >= 0.0 && since_edge <= Settle,
-          $sformatf("%s rose %0.3f ns after a CLK edge", name(index), since_edge));
-    check(edges == rise_edge(index) || (edges == rise_edge(index) - 1 && (edge_at_release || took_release_edge)),
-          $sformatf("%s rose on CLK edge %0d after release, expected %0d", name(index), edges, rise_edge(index)));
-    if (index > 0) begin
-      check(rose_at[index - 1] >= 0.0, {name(index), " rose before ", name(index - 1)});
+    // bias_en with the release, the others on CLK edges counted from the
+    // release, independently of the model
+    if (index == 0) begin
+      check($realtime - released_at <= Settle,
+            $sformatf("%s rose %0.3f ns after PD fell", name(index), $realtime - released_at));
+    end else begin
+      edges = edge_index($realtime) - edge_index(released_at);
+      since_edge = $realtime - (FirstRise + edge_index($realtime) * Period);
+      check(since_edge >= 0.0 && since_edge <= Settle,
+            $sformatf("%s rose %0.3f ns after a CLK edge", name(index), since_edge));
+      check(edges == rise_edge(index) || (edges == rise_edge(index) - 1 && (edge_at_release || took_release_edge)),
+            $sformatf("%s rose on CLK edge %0d after release, expected %0d", name(index), edges, rise_edge(index)));
+    end
+    if (index > 0) check(rose_at[index - 1] >= 0.0, {name(index), " rose before ", name(index - 1)});
+    if (index > 1) begin
       if (rose_at[index - 1] >= 0.0)
         check(edge_index($realtime) - rose_on[index - 1] == rise_edge(index) - rise_edge(index - 1),
               $sformatf("%s rose %0d cycles after %s, expected %0d", name(index),
@@ -231,11 +246,16 @@ module ibamix3_seq_tb #(
   endtask
 
   // stimulus
-  // The rise time is stored in the same step as PD itself, so a sample that
-  // falls on the same instant sees both or neither.
+  // The times of PD's edges are stored in the same step as PD itself, so a
+  // sample or an output edge on the same instant sees both or neither.
   task automatic assert_pd();
     pd_rose_at = $realtime;
     pd = 1'b1;
+  endtask
+
+  task automatic release_pd();
+    released_at = $realtime;
+    pd = 1'b0;
   endtask
 
   task automatic to_phase(realtime phase);
@@ -261,7 +281,7 @@ module ibamix3_seq_tb #(
     cases++;
     case_name = $sformatf("release %0.3f ns after a CLK edge", phase);
     to_phase(phase);
-    pd = 1'b0;
+    release_pd();
     run_out();
     hold_pd(3, assert_phase);
   endtask
@@ -272,11 +292,11 @@ module ibamix3_seq_tb #(
     cases++;
     case_name = $sformatf("PD pulse of %0.3f ns at %0.3f ns after release", width, delay);
     to_phase(release_phase);
-    pd = 1'b0;
+    release_pd();
     #(delay);
     assert_pd();
     #(width);
-    pd = 1'b0;
+    release_pd();
     run_out();
     hold_pd(2, 7.3);
   endtask
@@ -290,7 +310,7 @@ module ibamix3_seq_tb #(
     cases++;
     case_name = $sformatf("%0d cycles after READY", cycles);
     to_phase(PulseRelease);
-    pd = 1'b0;
+    release_pd();
     run_out();
     repeat (cycles) begin
       @(posedge clk);

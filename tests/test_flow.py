@@ -82,12 +82,12 @@ BENCH_PASS = CASES / "seq_tb_pass.log"
 RESET_PASS = CASES / "seq_reset_tb_pass.log"
 ROOT = pathlib.Path(__file__).parent.parent
 RTL = ROOT / "rtl/ibamix3_seq.sv"
-PARAMETERS = {"BufDelay": 2, "MixDelay": 2, "ReadyDelay": 2}
+PARAMETERS = {"BufDelay": 2, "MixDelay": 1, "ReadyDelay": 1}
 
 
 def test_gate_figures_from_passing_logs():
     assert flow.gate_figures(BENCH_PASS, RESET_PASS) == {
-        "gate_cases": 2407, "gate_checks": 388795, "gate_samples": 2957, "gate_failures": 0, "gate_unknown_outputs": 0}
+        "gate_cases": 1333, "gate_checks": 175327, "gate_samples": 2157, "gate_failures": 0, "gate_unknown_outputs": 0}
 
 
 def test_gate_failures_of_both_testbenches_add_up():

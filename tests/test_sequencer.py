@@ -11,10 +11,10 @@ RESET = sequencer.TESTS["seq_reset_tb"][1]
 
 
 def test_passing_logs():
-    assert sequencer.read_log(CASES / "seq_tb_pass.log", BENCH) == {"cases": 2407, "checks": 388795, "failures": 0}
+    assert sequencer.read_log(CASES / "seq_tb_pass.log", BENCH) == {"cases": 1333, "checks": 175327, "failures": 0}
     figures = sequencer.read_log(CASES / "seq_reset_tb_pass.log", RESET)
     assert figures["unknown_outputs"] == 0
-    assert figures["samples"] == 2957
+    assert figures["samples"] == 2157
 
 
 def test_failures_are_counted():
