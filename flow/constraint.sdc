@@ -8,8 +8,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # CLK and PD come through 50 ohm with 100 ps edges
 set_input_transition 0.1 [all_inputs]
 
-# PD is asynchronous and its release is synchronised, so its paths into the
-# flops' resets and the clock gate keep a bound of half a period and no hold check.
+# PD is asynchronous. Its paths into the flops' resets, the clock gate and
+# bias_en keep a bound of half a period and no hold check, because the release
+# is synchronised and bias_en follows PD without a clock.
 set_input_delay 0.0 -clock clk [get_ports pd]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
