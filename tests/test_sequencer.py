@@ -39,3 +39,10 @@ def test_final_line_out_of_place():
 def test_missing_file(tmp_path):
     with pytest.raises(LogError, match="seq_tb.log"):
         sequencer.read_log(tmp_path / "seq_tb.log", BENCH)
+
+
+def test_buffers_cannot_come_before_the_synchroniser(tmp_path):
+    root = pathlib.Path(__file__).parent.parent
+    sources = [root / sequencer.RTL, root / sequencer.TESTS["seq_tb"][0]]
+    with pytest.raises(LogError, match="does not compile(.|\n)*BufDelay >= 2"):
+        sequencer.simulate(tmp_path, "seq_tb", sources, ["-P", "ibamix3_seq_tb.BufDelay=1"])
