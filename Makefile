@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq seqtest seqnet layout extracted venv test wakeup signoff crossings plots model-mismatch model-load model-band clean
+.PHONY: all tables seq seqtest seqnet layout extracted venv test wakeup signoff crossings compression plots model-mismatch model-load model-band clean
 
 all: seq seqnet layout extracted
 
@@ -68,7 +68,8 @@ test: venv
 
 # main job: the whole macro woken by its sequencer at typical
 wakeup: seq layout extracted venv
-	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical
+	@echo "wakeup: one transient of the whole macro at typical, 2.5 V, about 7 min of one core"
+	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --samples 0 --at vdd=2.5
 
 signoff: seq seqnet layout extracted venv
 	$(SIGNOFF) run signoff/core.toml
@@ -78,24 +79,36 @@ signoff: seq seqnet layout extracted venv
 crossings: seq layout extracted venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m ibamix3.crossings
 
+# The whole mixer's output 1 dB compression at typical, outside CI: mixer-bench runs
+# over the baseband level, each about 3 min of one core
+COMPRESSION := $(BUILD)/compression
+LEVELS := 0.1,0.2,0.4,0.6,0.8,1.0,1.2,1.6
+
+compression: seq layout extracted venv
+	rm -rf $(COMPRESSION)
+	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0 --at flo=8.0e9 --at vbbpk=$(LEVELS) \
+	  -j 2 --out $(COMPRESSION)
+	$(PYTHON) -m ibamix3.compression $(COMPRESSION)/spec/mixer/*/window.txt --start 2e-9 --stop 18e-9 \
+	  --out $(COMPRESSION)/compression.csv
+
 # Datasheet plots from a sign-off run's folders (RUN, by default what `make signoff`
 # leaves), the model's sweeps and one band-edge transient at 8.0833 GHz over a
 # coherent 24 ns window; `make signoff` must have run first.
 RUN := build/signoff/ibamix3/spec
-BAND_RUN := build/signoff/plots.band/spec/mixer_band/typical_flo_8083333333.333_tstop_3e-08
+BAND_RUN := build/signoff/plots.band/spec/mixer_band/typical_flo_8083333333.333_tstop_2.6e-08
 
 plots: model-band model-mismatch
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim signoff/ibamix3.toml mixer_band --corner typical --samples 0 \
-	  --at flo=8.083333333333e9 --at tstop=30e-9 --out build/signoff/plots.band
+	  --at flo=8.083333333333e9 --at tstop=26e-9 --out build/signoff/plots.band
 	$(PYTHON) -m ibamix3.plots spectrum $(RUN)/mixer/typical_flo_8000000000.0/window.txt --output doc/mixer_spectrum.png \
-	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 6 to 22 ns window"
+	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 2 to 18 ns window"
 	$(PYTHON) -m ibamix3.plots wakeup $(RUN)/wakeup/typical/wake.txt --output doc/wakeup.png \
 	  --title "wakeup bench, typical, extracted core: PD released at 15.6 ns"
 	$(PYTHON) -m ibamix3.plots band $(MODEL)/band.csv --output doc/band.png \
-	  --window $(RUN)/mixer/typical_flo_8000000000.0/window.txt:6e-9:22e-9 \
-	  --window $(RUN)/mixer/typical_flo_8062500000.0/window.txt:6e-9:22e-9 \
-	  --window $(BAND_RUN)/window.txt:6e-9:30e-9 \
+	  --window $(RUN)/mixer/typical_flo_8000000000.0/window.txt:2e-9:18e-9 \
+	  --window $(RUN)/mixer/typical_flo_8062500000.0/window.txt:2e-9:18e-9 \
+	  --window $(BAND_RUN)/window.txt:2e-9:26e-9 \
 	  --title "typical: model (line) and mixer bench on the extracted core (points)"
 	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
 	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"

@@ -5,10 +5,11 @@ Vlo lo_s 0 sin(0 1.125 {flo})
 Rlo lo_s lo_in 50
 Xbal lo_in lop lon balun
 
-* baseband, 100 mV peak differential around 1.4 V
-Vbbp bbp_s 0 sin(1.4 0.05 125e6)
+* baseband, 100 mV peak differential around 1.4 V unless vbbpk is set
+.param vbbpk=0.1
+Vbbp bbp_s 0 sin(1.4 {vbbpk/2} 125e6)
 Rbbp bbp_s bbp 50
-Vbbn bbn_s 0 sin(1.4 -0.05 125e6)
+Vbbn bbn_s 0 sin(1.4 {-vbbpk/2} 125e6)
 Rbbn bbn_s bbn 50
 
 * reference current from its own supply

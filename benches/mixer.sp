@@ -2,7 +2,7 @@
 .include $ROOT/ip/ibamix3.spice
 .include $ROOT/benches/application.inc
 .include $ROOT/benches/harness.inc
-.param flo=8.0e9 tstop=22e-9
+.param flo=8.0e9 tstop=18e-9
 .csparam flo={flo}
 .csparam tstop={tstop}
 

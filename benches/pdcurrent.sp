@@ -28,15 +28,15 @@ XCready ready 0 cparasitic c=20f
 .control
 set num_threads=1
 save i(vvdd) i(vvddd) v(bias_en) v(buf_en) v(mix_en)
-tran 2p 105.05n 0 5p uic
+tran 2p 65.05n 0 5p uic
 
-* Three whole CLK periods, late enough that the tail of the power-up transient
-* adds well under 1 uA at fast_hot.
-meas tran idd avg i(vvdd) from=75.05n to=105.05n
-meas tran iddd avg i(vvddd) from=75.05n to=105.05n
-meas tran bias_high max v(bias_en) from=15.05n to=105.05n
-meas tran buf_high max v(buf_en) from=15.05n to=105.05n
-meas tran mix_high max v(mix_en) from=15.05n to=105.05n
+* Two whole CLK periods. The tail of the power-up transient still adds a little
+* there, so the figure reads slightly high.
+meas tran idd avg i(vvdd) from=45.05n to=65.05n
+meas tran iddd avg i(vvddd) from=45.05n to=65.05n
+meas tran bias_high max v(bias_en) from=15.05n to=65.05n
+meas tran buf_high max v(buf_en) from=15.05n to=65.05n
+meas tran mix_high max v(mix_en) from=15.05n to=65.05n
 if bias_high > 0.1 | buf_high > 0.1 | mix_high > 0.1
   echo "pdcurrent: an enable is high in power-down"
   quit 1

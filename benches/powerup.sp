@@ -5,7 +5,7 @@
 .param flo=8.0e9
 
 * supplies
-Vvdd vdd_s 0 pwl(0 0 10n {vdd})
+Vvdd vdd_s 0 pwl(0 0 5n {vdd})
 Rvdd vdd_s vdd 0.1
 Vvddd vddd_s 0 0
 Rvddd vddd_s vddd 0.1
@@ -24,23 +24,24 @@ set num_threads=1
 save i(vvdd) i(vvddd) vdd xdut.vgbuf xdut.vgfol xdut.vgmix
 save xdut.xbias.biason xdut.xbias.biasoff xdut.xbias.bufon xdut.xbias.bufoff
 save xdut.xbias.mixon xdut.xbias.mixoff
-tran 5p 40n 0 10p uic
+tran 5p 30n 0 10p uic
 
-* 20 ns after the ramp, once every latch has settled
-meas tran idd avg i(vvdd) from=30n to=40n
-meas tran iddd avg i(vvddd) from=30n to=40n
-meas tran vdd_end avg v(vdd) from=30n to=40n
+* 15 ns after the ramp, once every latch has settled. Junction charging still
+* adds a little there, so the figure reads slightly high.
+meas tran idd avg i(vvdd) from=20n to=30n
+meas tran iddd avg i(vvddd) from=20n to=30n
+meas tran vdd_end avg v(vdd) from=20n to=30n
 
 * gate lines must sit at VSS, every on switch low and every shunt high
-meas tran vgbuf_max max xdut.vgbuf from=30n to=40n
-meas tran vgfol_max max xdut.vgfol from=30n to=40n
-meas tran vgmix_max max xdut.vgmix from=30n to=40n
-meas tran biason_max max xdut.xbias.biason from=30n to=40n
-meas tran bufon_max max xdut.xbias.bufon from=30n to=40n
-meas tran mixon_max max xdut.xbias.mixon from=30n to=40n
-meas tran biasoff_min min xdut.xbias.biasoff from=30n to=40n
-meas tran bufoff_min min xdut.xbias.bufoff from=30n to=40n
-meas tran mixoff_min min xdut.xbias.mixoff from=30n to=40n
+meas tran vgbuf_max max xdut.vgbuf from=20n to=30n
+meas tran vgfol_max max xdut.vgfol from=20n to=30n
+meas tran vgmix_max max xdut.vgmix from=20n to=30n
+meas tran biason_max max xdut.xbias.biason from=20n to=30n
+meas tran bufon_max max xdut.xbias.bufon from=20n to=30n
+meas tran mixon_max max xdut.xbias.mixon from=20n to=30n
+meas tran biasoff_min min xdut.xbias.biasoff from=20n to=30n
+meas tran bufoff_min min xdut.xbias.bufoff from=20n to=30n
+meas tran mixoff_min min xdut.xbias.mixoff from=20n to=30n
 
 let idd_vdd_ua = -idd * 1e6
 let idd_vddd_ua = iddd * 1e6

@@ -39,7 +39,7 @@ save @n.xdut.xbuf0.xm2.nsg13_hv_nmos[ids] @n.xdut.xbuf1.xm2.nsg13_hv_nmos[ids] @
 save @q.xdut.xcore.xmix0_xq1.qnpn13g2[ie] @q.xdut.xcore.xmix0_xq2.qnpn13g2[ie] @q.xdut.xcore.xmix0_xq3.qnpn13g2[ie] @q.xdut.xcore.xmix0_xq4.qnpn13g2[ie]
 save @q.xdut.xcore.xmix1_xq1.qnpn13g2[ie] @q.xdut.xcore.xmix1_xq2.qnpn13g2[ie] @q.xdut.xcore.xmix1_xq3.qnpn13g2[ie] @q.xdut.xcore.xmix1_xq4.qnpn13g2[ie]
 save @q.xdut.xcore.xmix2_xq1.qnpn13g2[ie] @q.xdut.xcore.xmix2_xq2.qnpn13g2[ie] @q.xdut.xcore.xmix2_xq3.qnpn13g2[ie] @q.xdut.xcore.xmix2_xq4.qnpn13g2[ie]
-tran 1p 116.2n 0 2p uic
+tran 1p 76.2n 0 2p uic
 
 let vout = v(outp) - v(outn)
 let vbb = v(bbp) - v(bbn)

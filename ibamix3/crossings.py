@@ -14,6 +14,7 @@ CROSSINGS = [
     ("tt_rc_wcs", "typical_rc_wcs", None, "tt, 2.5 V, 27 C, resistors and capacitors wcs"),
     ("tt_rc_bcs", "typical_rc_bcs", None, "tt, 2.5 V, 27 C, resistors and capacitors bcs"),
     ("ss_cold_high_supply", "slow_cold", "vdd=2.75", "ss, 2.75 V, -40 C, VDDD 1.08 V, passives and HBT wcs"),
+    ("ss_hot_low_supply", "slow_hot_low_supply", None, "ss, 2.25 V, 105 C, VDDD 1.08 V, passives and HBT wcs"),
 ]
 BENCHES = ["ppf", "lobuf", "submix", "bias", "powerup", "mixer"]
 

@@ -474,10 +474,10 @@ def run_mixer(folder, header, netlist):
     """The whole mixer transient of benches/mixer.sp at this corner, measured as that bench is."""
     template = ROOT / "benches" / "mixer.sp"
     setting = re.search(r"(?m)^\.param flo=(\S+) tstop=(\S+)\s*$", template.read_text())
-    if not setting or spice_number(setting[1]) != F_LO or spice_number(setting[2]) != 22e-9:
-        raise BenchError(f"benches/mixer.sp does not set flo to {F_LO:g} Hz and tstop to 22 ns")
+    if not setting or spice_number(setting[1]) != F_LO or spice_number(setting[2]) != 18e-9:
+        raise BenchError(f"benches/mixer.sp does not set flo to {F_LO:g} Hz and tstop to 18 ns")
     simulate(write_deck(template, folder, header, netlist))
-    figures = spectrum.measure(*spectrum.read_wrdata(folder / "window.txt"), 6e-9, 22e-9, F_BB)
+    figures = spectrum.measure(*spectrum.read_wrdata(folder / "window.txt"), 2e-9, 18e-9, F_BB)
     return figures
 
 

@@ -148,15 +148,15 @@ def main():
 
     one = kinds.add_parser("spectrum", help="window.txt of the mixer bench")
     one.add_argument("window")
-    one.add_argument("--start", type=float, default=6e-9)
-    one.add_argument("--stop", type=float, default=22e-9)
+    one.add_argument("--start", type=float, default=2e-9)
+    one.add_argument("--stop", type=float, default=18e-9)
     one.add_argument("--fbb", type=float, default=125e6, help="baseband frequency, Hz")
     one.set_defaults(draw=plot_spectrum)
 
     one = kinds.add_parser("wakeup", help="wake.txt of the wakeup bench")
     one.add_argument("currents")
     one.add_argument("--flo", type=float, default=8.0e9)
-    one.add_argument("--final-start", type=float, default=100e-9)
+    one.add_argument("--final-start", type=float, default=60e-9)
     one.set_defaults(draw=plot_wakeup)
 
     one = kinds.add_parser("band", help="the model's band sweep and transistor windows")
