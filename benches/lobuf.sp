@@ -19,7 +19,7 @@ Rsourcen lon inn {rsource}
 Iprobe 0 inp dc 0 ac 1
 
 * gate lines from scaled diodes
-Itail vdd vgtail 0.6m
+Itail vdd vgtail 0.5m
 XMT vgtail vgtail 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 Ifollower vdd vgfol 0.3m
 XMF vgfol vgfol 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
