@@ -12,12 +12,12 @@ Vrefsup ref_s 0 3.3
 Iref ref_s iref 100u
 Rrefpar ref_s iref 1meg
 
-* enables from power-down, 20 ns apart
+* enables at the earliest schedule, bias_en only 10 ns before buf_en
 Vbiasen bias_s 0 pulse(0 {vddd} 10n 100p 100p 1u 2u)
 Rbiasen bias_s bias_en 50
-Vbufen buf_s 0 pulse(0 {vddd} 30n 100p 100p 1u 2u)
+Vbufen buf_s 0 pulse(0 {vddd} 20n 100p 100p 1u 2u)
 Rbufen buf_s buf_en 50
-Vmixen mix_s 0 pulse(0 {vddd} 50n 100p 100p 1u 2u)
+Vmixen mix_s 0 pulse(0 {vddd} 30n 100p 100p 1u 2u)
 Rmixen mix_s mix_en 50
 
 Xdut iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd 0 bias
@@ -35,17 +35,17 @@ Vsensefol sinkdrain dfol 0
 Vsensemix taildrain dmix 0
 
 * three buffer tails
-XLOADBUF1 dbuf vgbuf 0 0 sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-XLOADBUF2 dbuf vgbuf 0 0 sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-XLOADBUF3 dbuf vgbuf 0 0 sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+XLOADBUF1 dbuf vgbuf 0 0 sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
+XLOADBUF2 dbuf vgbuf 0 0 sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
+XLOADBUF3 dbuf vgbuf 0 0 sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
 * six follower sinks
-XLOADFOL1 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XLOADFOL2 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XLOADFOL3 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XLOADFOL4 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XLOADFOL5 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-XLOADFOL6 dfol vgfol 0 0 sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XLOADFOL1 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
+XLOADFOL2 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
+XLOADFOL3 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
+XLOADFOL4 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
+XLOADFOL5 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
+XLOADFOL6 dfol vgfol 0 0 sg13_hv_nmos w=33u l=0.45u ng=3 as=7.92p ad=7.92p ps=45.44u pd=45.44u
 
 * three mixer tails
 XLOADMIX1 dmix vgmix 0 0 sg13_hv_nmos w=240u l=0.45u ng=20 as=49.2p ad=45.6p ps=272.2u pd=247.6u

@@ -17,10 +17,12 @@ XMCOPYMIX pgmix iref vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * PMOS lines
 * 12.5 uA/um at VSG 1.2 V (pmos_hv.csv L 0.45), 4 um fingers
+* Feeds of 0.84, 0.32 and 0.8 mA settle the buffer-tail, follower and mixer-tail
+* lines within 2 % in 4.8, 4.5 and 6.2 ns at slow_cold.
 XMPDBUF pgbuf pgbuf vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPBUF feedbuf pgbuf vdd vdd sg13_hv_pmos w=144u l=0.45u ng=36 as=28.56p ad=27.36p ps=166.3u pd=157.7u
+XMPBUF feedbuf pgbuf vdd vdd sg13_hv_pmos w=64u l=0.45u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 XMPDFOL pgfol pgfol vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPFOL feedfol pgfol vdd vdd sg13_hv_pmos w=48u l=0.45u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+XMPFOL feedfol pgfol vdd vdd sg13_hv_pmos w=24u l=0.45u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 XMPDMIX pgmix pgmix vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPMIX feedmix pgmix vdd vdd sg13_hv_pmos w=60u l=0.45u ng=15 as=12p ad=12p ps=70u pd=70u
 
@@ -33,12 +35,15 @@ XMPOFFMIX pgmix biason vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p 
 * Each diode closes through its enable switch, which carries no DC current and so
 * costs no headroom. A switch in series with the feed was starved by body effect at
 * ss and -40 C. The diodes sit at VDS = VGS, so each is resized by its measured
-* current error against tails at 0.4 V and sinks at VDD - 0.9 V.
-* 1.8 mA, 15 uA/um at VGS 0.95 V (nmos_hv.csv L 0.45), a tenth of three tails, 8 % narrower
-XMDBUF feedbuf vgbuf vss vss sg13_hv_nmos w=110u l=0.45u ng=11 as=22.4p ad=22.4p ps=124.5u pd=124.5u
+* current error, against mixer tails at 0.4 V and sinks at VDD - 0.9 V.
+* The buffer-tail diode is resized against the tails in the macro at typical, where
+* their drains sit near 0.85 V and the power is judged. At 0.4 V, the slow_cold
+* crossing, they then draw about 10 % less, as they do in the lobuf bench.
+* 0.84 mA, 12.7 uA/um at VGS 0.90 V (nmos_hv.csv L 0.45), a fifteenth of three tails, 3 % wider
+XMDBUF feedbuf vgbuf vss vss sg13_hv_nmos w=66u l=0.45u ng=6 as=15.84p ad=12.54p ps=90.88u pd=68.28u
 XMSWBUF feedbuf bufon vgbuf vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* 0.6 mA, 30 uA/um at VGS 1.07 V (nmos_hv.csv L 0.45), a fifteenth of six sinks, 10 % wider
-XMDFOL feedfol vgfol vss vss sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+* 0.32 mA, 29 uA/um at VGS 1.07 V (nmos_hv.csv L 0.45), a twentieth of six sinks, 11 % wider
+XMDFOL feedfol vgfol vss vss sg13_hv_nmos w=11u l=0.45u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 XMSWFOL feedfol bufon vgfol vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * 0.75 mA, 12.5 uA/um at VGS 0.91 V (nmos_hv.csv L 0.45), a twelfth of three tails, 5 % narrower
 XMDMIX feedmix vgmix vss vss sg13_hv_nmos w=57u l=0.45u ng=5 as=12.54p ad=12.54p ps=70.6u pd=70.6u
