@@ -12,8 +12,8 @@ Rlo losource in 50
 Xbal in lop lon balun
 
 * gate lines from scaled diodes, as the bias cell sets them
-* 6 mA buffer tails, 1.5 mA follower sinks and 3 mA mixer tails
-Itail vdd vgbuf 0.6m
+* 4 mA buffer tails, 1 mA follower sinks and 3 mA mixer tails
+Itail vdd vgbuf 0.5m
 XMT vgbuf vgbuf 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 Ifollower vdd vgfol 0.3m
 XMF vgfol vgfol 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -136,3 +136,27 @@ The first compile of the testbench with the routed netlist and the kit's cell mo
 ## Two layout builds at once broke the kit's PCell library
 
 With two faults that rebuild the layout (the degeneration fault on the conversion gain and on the model), the sign-off command ran both builds at once, and one stopped in the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes each preprocessed PCell module under a fixed name in the temp folder and removes it after loading, so the second build removed the first build's file. layout/devices.py now gives each build a temp folder of its own before the library is loaded. Two builds side by side then give the same core as one build, polygon for polygon.
+
+## Sign-off run over CI's time on two cores
+
+The first clean-clone CI job took 41.6 min of wall time on 8 cores. With the sequencer's gate-level checks and the power-up mismatch row added it took 49.6 min and 219 CPU-minutes, and pinned to two cores (`taskset -c 0,1 bash .ci/run`) 97.8 min and 190 CPU-minutes, against CI's limit of 120 min with the drawn buffers, bias and the quadrature pair still to come. The time went to long runs that their figures did not need: the wakeup run went on to 116 ns for a schedule that had READY at 107 ns, the degeneration fault reran six mixer runs, and the power-down run averaged its current from 75 to 105 ns.
+
+Each cut was first checked against that run's figures at one corner (typical, 8.0 GHz, extracted core, no mismatch):
+
+| Change | Figures before | Figures after | CPU per run |
+|---|---|---|---|
+| Mixer window 2 to 18 ns instead of 6 to 22 ns | 6.5781 dB, 61.35 dBc, spurs 69.5, 70.2, 55.9 dBc | 6.5765 dB, 61.38 dBc, spurs 70.0, 69.7, 55.9 dBc | 3.2 to 2.7 min |
+| Mixer maximum step 4 ps instead of 2 ps (not taken) | as above | 6.5764 dB, 61.37 dBc | no change |
+| Mixer reltol 1e-3 instead of 1e-4 (not taken) | as above | 5.70 dB, 62.5 dBc | 2.7 to 1.25 min |
+| Power-down current from 45 to 65 ns, run to 65 ns (fast_hot) | 3.36 uA | 4.12 uA | 16 to 10 min |
+| Power-up ramp of 5 ns, current from 20 to 30 ns (fast_hot) | 4.70 uA | 6.62 uA | 1.3 to 1.0 min |
+
+The step does not bind, because the truncation error already holds it near the LO edges. A looser reltol reads 0.9 dB less gain, so the mixer keeps 1e-4. With the window moved, the nominal 3 f_LO feedthrough reads 62.9 dBc instead of 66.2 dBc, which is its numerical floor; under mismatch it lies 25 to 45 dB higher. The shorter power-down and power-up windows catch more of the junction-charging tail after the supply ramp, so both figures read high, with wide margins to their 20 uA rows. The wakeup run now ends at 76.2 ns and takes its final currents and its coherent window from 60 to 76 ns, for the new schedule below, and the degeneration fault is read by the sub-mixer's Gm row, which it fails in seconds on the schematic cell. The model's own fault still reruns the model bench, because its row is the model's. See the README for the times of the whole run.
+
+## Merged fingers read 0.27 dB less gain
+
+The rows stand on the extracted core with each MOS device's fingers merged (layout/parallel.py), which read 0.25 to 0.27 dB less gain than Magic's finger-by-finger netlist. We traced it with three mixer runs at typical and 8.0 GHz (6 to 22 ns window, 420 pH tank): 6.578 dB merged, 6.848 dB finger by finger, and 6.851 dB with only the three Gm pairs' 240 fingers left unmerged. The whole difference therefore sits in the Gm pairs. At the operating point the merged pair and the sum of its 40 fingers agree to four digits in current, gm, gds and every capacitance, so the difference is dynamic: an AC current into one quad's common emitter sees 33 ohm at -0.24 rad at 24 GHz with the merged pair and 33 ohm at -0.84 rad with its fingers, while the two agree at 4 GHz. PSP's gate resistance is one part of it, because a 34 ohm resistor in series with the fingers' gates moves the fingers' impedance part of the way toward the merged one (-0.77 rad at 24 GHz). We have not traced the rest inside the model. The merged netlist is the pessimistic one, it is what LVS compares, and a mixer run takes a quarter of the time, so every row stands on it.
+
+## Wake-up spent on the schedule
+
+READY rose 91.55 ns after PD release at every corner, while the currents settled by 77 to 78 ns, because the sequencer spent three CLK edges before bias_en and two cycles on each later step. The mirrors need no clock, so bias_en now follows PD at once (bias_en = !PD), and buf_en is the two-flop synchroniser's output, with mix_en and READY one cycle apart after it. With PD released 0.5 ns after a CLK edge, READY rises on the fourth edge, and the wakeup bench at typical reads 41.55 ns with every current within 2 % at 36.96 ns (extracted core, schematic buffers and bias). The routed sequencer shrank from 38 cells to 18.
