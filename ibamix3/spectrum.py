@@ -39,9 +39,14 @@ def read_wrdata(path, columns=COLUMNS):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a sample is not a finite number")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time goes backwards")
+    # Time points closer than wrdata's printed digits come out equal; keep the last of each.
+    keep = np.append(steps > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct times")
+    return time[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def resample(time, values, start, stop, points):

@@ -96,3 +96,18 @@ def test_bad_files_refused(name, message, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert spectrum.main(["--file", name, "--start", "6e-9", "--stop", "22e-9"]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_repeated_time_points_kept_once(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("1e-9 0.1 1e-9 0.2\n2e-9 0.3 2e-9 0.4\n2e-9 0.5 2e-9 0.6\n3e-9 0.7 3e-9 0.8\n")
+    time, signals = spectrum.read_wrdata(path, columns=("a", "b"))
+    assert list(time) == [1e-9, 2e-9, 3e-9]
+    assert list(signals["a"]) == [0.1, 0.5, 0.7]
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("1e-9 0.1\n3e-9 0.3\n2e-9 0.2\n")
+    with pytest.raises(spectrum.MeasurementError, match="backwards"):
+        spectrum.read_wrdata(path, columns=("a",))
