@@ -160,3 +160,7 @@ The rows stand on the extracted core with each MOS device's fingers merged (layo
 ## Wake-up spent on the schedule
 
 READY rose 91.55 ns after PD release at every corner, while the currents settled by 77 to 78 ns, because the sequencer spent three CLK edges before bias_en and two cycles on each later step. The mirrors need no clock, so bias_en now follows PD at once (bias_en = !PD), and buf_en is the two-flop synchroniser's output, with mix_en and READY one cycle apart after it. With PD released 0.5 ns after a CLK edge, READY rises on the fourth edge, and the wakeup bench at typical reads 41.55 ns with every current within 2 % at 36.96 ns (extracted core, schematic buffers and bias). The routed sequencer shrank from 38 cells to 18.
+
+## Gear integration read the mixer's gain 0.17 dB low
+
+While cutting the sign-off run we compared the mixer bench's integration at typical and 8.0 GHz (2 to 18 ns window, extracted core, the 4 mA buffers) against gear at reltol 1e-5, which gave 5.989 dB and 62.22 dBc in 4.7 min. Gear at 1e-4, the bench's setting until then, read 5.818 dB and 60.83 dBc in 2.7 min, and trapezoidal integration at 1e-4 read 5.932 dB and 62.61 dBc in 1.9 min. Gear's damping of the 24 GHz output accounts for the low reading. The mixer bench now integrates with the trapezoidal rule, and its 20 mismatch samples and both LO frequencies at typical ran with it without a convergence failure. The wakeup, power-down and power-up benches keep gear, with which their start from zero supplies was made to converge. We did not try them with the trapezoidal rule.
