@@ -20,7 +20,7 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 | Block | File | Contents |
 |---|---|---|
 | ppf | ip/ppf.spice | Two-stage six-node RC polyphase filter, 250 ohm rppd, each node's capacitance split between the nodes 60 and 120 degrees ahead (2 x 54 fF and 2 x 38.6 fF cap_cmim) |
-| lobuf | ip/lobuf.spice | npn13G2 emitter followers (1.5 mA) into an npn13G2 limiting pair with a 6 mA tail |
+| lobuf | ip/lobuf.spice | npn13G2 emitter followers (1 mA) into an npn13G2 limiting pair with a 4 mA tail and 96 ohm loads |
 | submix | ip/submix.spice | sg13_hv NMOS Gm pair with 33 ohm rppd degeneration and a 3 mA tail, npn13G2 quad |
 | core | ip/core.spice, layout/core.py | The drawn and matched cell: the filter, three sub-mixers, their LO routes, output bus and baseband feed, with three open buffer sites |
 | bias | ip/bias.spice | IREF mirrors, one PMOS feed per gate line, power-down shunts, level shifters held off while VDDD is absent |
@@ -41,7 +41,7 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 | CLK | input | 1.2 V | 100 MHz sequencer clock. It may run in power-down, where a clock gate stops it inside the macro. |
 | READY | output | 1.2 V | High once every tail current is within 2 % of its final value |
 
-After PD is released, the sequencer raises bias_en on the third CLK edge, then buf_en, mix_en and READY two cycles apart. READY therefore rises 8 to 9 CLK periods after release.
+bias_en follows PD at once, because the bias mirrors need no clock. After PD is released, a two-flop synchroniser passes the release, and buf_en rises on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after release, and about 41.6 ns after it when PD falls just after a CLK edge.
 
 ## Application circuit
 
