@@ -83,13 +83,16 @@ crossings: seq layout extracted venv
 # over the baseband level, each about 3 min of one core
 COMPRESSION := $(BUILD)/compression
 LEVELS := 0.1,0.2,0.4,0.6,0.8,1.0,1.2,1.6
+comma := ,
 
+# The high levels miss the gain and power rows, as they must, so the sweep's verdict
+# is not taken; the compression step fails if any level's run left no window.
 compression: seq layout extracted venv
 	rm -rf $(COMPRESSION)
-	$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0 --at flo=8.0e9 --at vbbpk=$(LEVELS) \
+	-$(SIGNOFF) sim signoff/ibamix3.toml mixer --corner typical --samples 0 --at flo=8.0e9 --at vbbpk=$(LEVELS) \
 	  -j 2 --out $(COMPRESSION)
 	$(PYTHON) -m ibamix3.compression $(COMPRESSION)/spec/mixer/*/window.txt --start 2e-9 --stop 18e-9 \
-	  --out $(COMPRESSION)/compression.csv
+	  --expect $(words $(subst $(comma), ,$(LEVELS))) --out $(COMPRESSION)/compression.csv
 
 # Datasheet plots from a sign-off run's folders (RUN, by default what `make signoff`
 # leaves), the model's sweeps and one band-edge transient at 8.0833 GHz over a

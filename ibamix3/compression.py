@@ -65,9 +65,12 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="window start, s")
     parser.add_argument("--stop", type=float, required=True, help="window stop, s")
     parser.add_argument("--fbb", type=float, default=125e6, help="baseband frequency, Hz")
+    parser.add_argument("--expect", type=int, help="number of levels that the sweep must hold")
     parser.add_argument("--out", help="CSV of the sweep")
     args = parser.parse_args(argv)
     try:
+        if args.expect is not None and len(args.windows) != args.expect:
+            raise MeasurementError(f"{len(args.windows)} runs found, {args.expect} levels swept")
         points = sweep([pathlib.Path(path) for path in args.windows], args.start, args.stop, args.fbb)
         op1db, level = compression(points)
     except MeasurementError as error:

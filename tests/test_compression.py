@@ -53,3 +53,10 @@ def test_too_few_levels_or_unnamed_folder_fails(tmp_path):
     stray = tmp_path / "window.txt"
     stray.write_text(paths[0].read_text())
     assert compression.main([str(stray), "--start", str(START), "--stop", str(STOP)]) == 1
+
+
+def test_sweep_with_a_level_missing_fails(tmp_path):
+    paths = sweep_folder(tmp_path, [6.0, 5.5, 4.5], [0.1, 0.4, 0.8])
+    arguments = [str(path) for path in paths] + ["--start", str(START), "--stop", str(STOP)]
+    assert compression.main(arguments + ["--expect", "4"]) == 1
+    assert compression.main(arguments + ["--expect", "3"]) == 0

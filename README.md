@@ -61,7 +61,7 @@ The core (layout/core.py, with layout/ppf.py and layout/submix.py) is 155.4 um b
 | Gm pair | Each device in four units of ten fingers, ABBA over BAAB, with a shorted dummy finger at each row end |
 | Quad | 2 x 2, each emitter pair on a diagonal, both LO bases of a column joined |
 
-KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only; Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices) and the benches simulate that netlist with every extracted wiring capacitor. The buffers and the bias are not drawn yet and are simulated as schematics with estimated wire loads. Density fill is not drawn, and the density rules are not run on the core.
+KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, a mixer run on it takes a quarter of the time, and it is the pessimistic one: it reads 0.27 dB less gain than the finger-by-finger netlist (mixer bench at typical, 8.0 GHz), all of it from the Gm pairs, whose merged devices match their fingers' operating point to four digits but load the quad emitters differently at 14 to 24 GHz (see the design notes). The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. The buffers and the bias are not drawn yet and are simulated as schematics with estimated wire loads. Density fill is not drawn, and the density rules are not run on the core.
 
 ![core layout](doc/core_layout.png)
 
@@ -163,7 +163,7 @@ The project needs these tools on the machine:
 
 ## Use
 
-The main job wakes the whole macro from power-down with its sequencer at the typical corner and prints the wake-up time and the conversion gain:
+The main job wakes the whole macro from power-down with its sequencer at the typical corner, 2.5 V, and prints the wake-up time and the conversion gain. It builds the sequencer, the core's layout and its extraction first (about 3 min), then runs one transient of about 7 min on one core:
 
     make wakeup
 
@@ -171,7 +171,7 @@ The tests of the measurement code:
 
     make test
 
-`make seqtest` runs the sequencer's testbench and reset test, and `make seqnet` routes the sequencer through the OpenROAD flow into build/flow and writes its netlist on the kit's cell netlists for the power-down bench. `make model-band`, `make model-load` and `make model-mismatch` run the model at typical and write its sweeps to build/model, and `make plots` (after `make signoff`) draws the datasheet's plots from that run and the model. `make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. Because of the cold crossing rows, `make wakeup` runs the typical corner at 2.5 V and at 2.75 V.
+`make seqtest` runs the sequencer's testbench and reset test, and `make seqnet` routes the sequencer through the OpenROAD flow into build/flow and writes its netlist on the kit's cell netlists for the power-down bench. `make model-band`, `make model-load` and `make model-mismatch` run the model at typical and write its sweeps to build/model, and `make plots` (after `make signoff`) draws the datasheet's plots from that run and the model. `make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, `make compression` sweeps the baseband level in mixer-bench runs at typical for the whole mixer's output 1 dB compression (about 15 min on two cores), and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. `python3 -m ibamix3.runtimes build/signoff/ibamix3` tables the runs and run times of a sign-off run.
 
 ## Layout of the repository
 

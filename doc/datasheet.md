@@ -65,9 +65,9 @@ Extra wiring at the buffer inputs matters much less to the products. With 30 fF 
 
 PD is the sequencer's only reset. It must be held high from power-up until VDD and VDDD are both valid, and a PD pulse must last at least 1 ns. With VDD up and VDDD still at 0 V, every enable and gate line comes up inactive, and the macro draws under 5 uA.
 
-While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises bias_en on the third CLK edge, buf_en and mix_en two cycles apart after it, and READY two cycles after mix_en. READY therefore rises 8 to 9 CLK periods after the release, and every tail current is within 2 % of its final value before it does. Asserting PD clears every enable and READY at once.
+While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. bias_en follows PD at once, because the mirrors need no clock. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises buf_en on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after the release, and every tail and follower current is within 2 % of its final value before it does. Asserting PD clears every enable and READY at once.
 
-The plot is the wakeup bench at typical (extracted core). The supplies ramp up with PD high, PD is released at 15.6 ns, the buffer tails and follower sinks come on near 70 ns and the mixer tails near 90 ns, each shown as its mean over one LO period against its final value, and READY rises at 107.2 ns, 91.55 ns after the release.
+The plot is the wakeup bench at typical (extracted core, schematic buffers and bias, §§RUN). The supplies ramp up with PD high, PD is released at 15.6 ns, 0.5 ns after a CLK edge, the bias comes on with the release, the buffer tails and follower sinks after buf_en near 37 ns and the mixer tails after mix_en near 47 ns, each shown as its mean over one LO period against its final value, and READY rises at 57.15 ns, 41.55 ns after the release.
 
 ![wake-up](wakeup.png)
 

@@ -164,3 +164,39 @@ READY rose 91.55 ns after PD release at every corner, while the currents settled
 ## Gear integration read the mixer's gain 0.17 dB low
 
 While cutting the sign-off run we compared the mixer bench's integration at typical and 8.0 GHz (2 to 18 ns window, extracted core, the 4 mA buffers) against gear at reltol 1e-5, which gave 5.989 dB and 62.22 dBc in 4.7 min. Gear at 1e-4, the bench's setting until then, read 5.818 dB and 60.83 dBc in 2.7 min, and trapezoidal integration at 1e-4 read 5.932 dB and 62.61 dBc in 1.9 min. Gear's damping of the 24 GHz output accounts for the low reading. The mixer bench now integrates with the trapezoidal rule, and its 20 mismatch samples and both LO frequencies at typical ran with it without a convergence failure. The wakeup, power-down and power-up benches keep gear, with which their start from zero supplies was made to converge. We did not try them with the trapezoidal rule.
+
+## Power at 104.8 mW, with 2.6 mA unnamed
+
+The macro took 104.8 mW at typical, 41.92 mA from VDD, where the netlist's currents added up to 39.35 mA. A scratch copy of the mixer deck with a 0 V ammeter on every VDD branch (typical, 8.0 GHz, enables high, mean from 2 to 4 ns) named the rest: the buffer tails ran 6.65 mA instead of 6.0 mA (+1.97 mA in all), because their drains sit near 0.77 V in the macro while the local diode was sized against 0.4 V and the 0.45 um tails have a high output conductance; the follower sinks ran 1.54 mA (+0.24 mA), the mixer tails 3.06 mA (+0.19 mA), the bias feeds and copies 4.6 to 6.5 % high (+0.18 mA), and the followers' base current through the filter and the level shifters' keepers added 0.025 mA.
+
+| VDD branch at typical | Before | After |
+|---|---|---|
+| Each buffer's followers | 3.09 mA | 2.03 mA |
+| Each buffer's load common-mode resistor (pair and quad bases) | 6.64 mA | 4.06 mA |
+| Tanks (quad collectors) | 9.16 mA | 9.17 mA |
+| Bias: copies (three PMOS diodes) | 0.21 mA | 0.21 mA |
+| Bias: buffer-tail, follower and mixer-tail feeds | 1.88, 0.64, 0.80 mA | 0.84, 0.32, 0.80 mA |
+| Filter (follower base current) and level shifters | 0.03 mA | 0.02 mA |
+| Total | 41.92 mA, 104.80 mW | 29.62 mA, 74.05 mW |
+
+The buffers now run 4 mA tails and 1 mA followers. Three attempts led there (lobuf bench and mixer bench, typical unless named):
+
+1. The trial's sizes (4 mA tail through the old 400 um device, 96 ohm loads, 37 ohm common-mode resistor) gave a slew margin of 1.254 at slow_cold against 1.2, and a swing of 0.47 V rather than the 0.50 V expected. Narrowing the tail to 320 um cut its drain capacitance, and the margin rose to 1.46 at a swing of 0.46 V.
+2. Local diodes at plain width ratios on 1.26 mA and 0.42 mA feeds gave tails of 4.13 mA and sinks of 1.14 mA in the macro, and 77.8 mW. Resizing each diode by its measured error brought it to 74.2 mW, and halving the feeds to 0.84 and 0.32 mA gave 74.05 mW with every line still settled well inside its slot.
+3. A buffer-tail diode of 60 um, resized against the bias bench's tails at 0.4 V as before, read 11.98 mA on the bench, but the macro's tails ran 4.41 mA and the macro took 76.7 mW, because their drains sit near 0.85 V at typical. The 66 um diode is resized against the tails in the macro at typical, where the power is judged. Its bias-bench figure, 11.0 mA at 0.4 V, is what the bias_buffer_tails row now holds (9.9 to 12.1 mA), and the buffers' tails read 3.59 mA at slow_cold, as the lobuf bench assumes.
+
+With the smaller buffers the conversion gain at typical fell from 6.58 to 5.82 dB (mixer bench, 6 to 22 ns, gear), and the nominal 3 f_LO feedthrough from 66 to 57 dBc. Single changes did not bring the feedthrough back (25 ohm common-mode resistor 60.2 dBc, 70 ohm loads 54.6 dBc, 5 mA tails 58.4 dBc, 1.5 mA followers 56.8 dBc, twice the gate-line feeds 57.7 dBc), and its cause was not found. It lies 20 dB or more below its level under mismatch.
+
+Gate lines at slow_cold, bias bench with the enables at 10, 20 and 30 ns (the earliest case of the new schedule) and capacitance from a 100 MHz AC run with the enables high:
+
+| Line | Capacitance in the macro | Step | Feed | Within 2 % |
+|---|---|---|---|---|
+| Buffer tails | 1.81 pF | 0.99 V | 0.81 mA | 4.8 ns after buf_en |
+| Follower sinks | 0.41 pF | 1.13 V | 0.31 mA | 4.5 ns after buf_en |
+| Mixer tails | 1.16 pF | 1.01 V | 0.79 mA | 6.2 ns after mix_en |
+
+The mixer-tail line carries about 1.2 pF rather than the 1.8 pF that the plan assumed, and the buffer line needs far less than 2 mA of feed. Only the buffer lines gave up current.
+
+## A parallel make broke the sequencer's flow
+
+`make -j 2 all venv` stopped in the flow with "No rule to make target .../2_1_floorplan.sdc", because the flow's own make took the job server of the make above it and ran its stages out of order. flow/run.sh now clears the inherited make settings before it starts the flow, which runs serially as it always did.
