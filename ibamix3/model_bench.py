@@ -239,10 +239,14 @@ def write_deck(template, folder, header, netlist, replace=None):
 def simulate(deck):
     """Runs ngspice on a deck in its folder; returns the log's text or raises on any failure."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    notes = deck.with_suffix(".err")
+    # ngspice's notes go to stderr unbuffered and can land inside a printed line, so
+    # the values are read from stdout alone and both streams are searched for failures.
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=errors)
     text = log.read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    both = text + "\n" + notes.read_text(errors="replace")
+    failures = [line.strip() for line in both.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failures:
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise BenchError(f"{deck.name}: {reason}; see {log}")
