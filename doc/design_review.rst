@@ -368,8 +368,9 @@ gate). No project bench, netlist or code was read or run in the review.
      - The flow bench now runs the testbench and the reset test again in Icarus on the
        routed netlist with the kit's standard-cell Verilog models, at the parameters that
        synthesis fixed, and timing counts the registers that no clock reaches. The slip
-       is a planted fault: the routed netlist then gives 178,060 failed checks and 9
-       unclocked register pins, while the RTL benches still pass. The flow bench also
+       is a planted fault: the routed netlist then gave 178,060 failed checks and 9
+       unclocked register pins, and with the one-cycle schedule it gives 62,790 failed
+       checks and 4, while the RTL benches still pass. The flow bench also
        stopped on OpenSTA's warning of unclocked pins before the count existed, so the
        slip was never silent, but only as a run that could not be read.
      - flow bench rows ``sequencer_gate_bench``, ``sequencer_gate_unknowns`` and
@@ -455,3 +456,150 @@ flops' reset pulse width against the 1 ns minimum PD pulse, and the flops' outpu
 VDDD ramping beside PD (under 71 mV). At ss and 1.08 V the cells are 4.5 % slower at
 -40 C than at 125 C, so the slow Liberty corner is not the slowest; against 4.1 ns of
 setup slack this costs at most about 0.3 ns and is not checked in the flow.
+
+Review of the drawn core and the model
+--------------------------------------
+
+These cases were worked from the landed netlists, layout scripts and a clean-clone CI
+run of the drawn core, the model, the sequencer's flow and the datasheet. Each line says
+what was done and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - In 20 mismatch samples at typical the carrier at 3 f_LO stood 17.1 to 35.9 dBc
+       under the wanted sideband, against 62 to 66 dBc in the nominal runs. The three
+       sub-mixers' third-harmonic feedthrough adds in phase, so each one's own imbalance
+       lands between the two sidebands.
+     - serious
+     - Still open and listed. Mismatch runs with the draws switched off device by device
+       found two terms of similar size: the Gm pair's length draw (3 nm a device, about
+       3.7 mV of input offset at L 0.45 um through the threshold roll-off), commutated onto
+       every odd LO harmonic, and the quads' area draws (10 % an instance), which act on
+       the 3 mA common-mode current at every crossing. Three attempts are in the design
+       notes. The best, a Gm pair at L 0.9 um and 864 um with larger degeneration
+       resistors and each quad device split into two instances, read 28.6 dBc in the
+       worst sample with 4.4 dB less gain, 26 dBc on the 2 f_LO sideband and four times
+       the baseband input capacitance, so it was not taken. The row of our own is in the
+       pending list with 17.6 dBc, and the datasheet gives every spur over mismatch.
+     - mixer bench ``carrier_feedthrough_mismatch`` (pending); datasheet
+   * - M2
+     - Pinned to two cores the CI job took 97.8 min and 190 CPU-minutes, 22 min under
+       CI's limit before the drawn cells and the quadrature pair add theirs.
+     - serious
+     - Partly fixed. The mixer window is 2 to 18 ns and its transient uses the
+       trapezoidal rule (closer to a reltol 1e-5 reference than gear, and 30 % faster),
+       the wakeup run ends at 76.2 ns for the new schedule, the power-down and power-up
+       runs average earlier, and the degeneration fault is read by the sub-mixer's Gm row.
+       Each cut was checked at one corner first (design notes). Pinned to two cores the
+       job now takes 77.4 min and 137.9 CPU-minutes, still over the 75 min aimed at, with
+       another run on the other six cores at the same time.
+     - README, CI time and the table of runs
+   * - M3
+     - The commutation row reads eta3 = 1.04 to 1.06 against ideal hard switching, which
+       commutation alone cannot exceed, so the 0.9 floor does not guard what it names.
+     - minor
+     - Fixed in the row's words. The row now says that it is the third-harmonic sideband
+       current over that of an ideal hard-switched quad with the same static Gm, which
+       holds the quad emitters' charge at each crossing as well as the commutation. The
+       floor guards that figure, which is what the gain depends on.
+     - submix bench ``submix_eta3``
+   * - M4
+     - The merged-finger netlist reads 0.25 dB less gain than Magic's finger-by-finger
+       netlist, untraced.
+     - minor
+     - Traced. With only the three Gm pairs left unmerged the gain rises by 0.27 dB, as
+       much as with every device unmerged, while the pairs' operating points agree to four
+       digits. The difference is dynamic, at the quad emitters at 14 to 24 GHz, and PSP's
+       gate resistance explains a part of it. The rows stand on the merged netlist, the
+       pessimistic one, which LVS compares and which runs four times faster.
+     - design notes, three mixer runs at typical; README
+   * - M5
+     - The model's output compression is the Gm pair's alone.
+     - minor
+     - Fixed. `make compression` sweeps the baseband level in mixer-bench runs at typical
+       and gives the whole mixer's output 1 dB compression, beside the model's figure.
+       CI holds no point of it.
+     - ``make compression``; datasheet
+   * - M6
+     - The crossings leave out ss at 105 C with VDD 2.25 V and wcs passives, where the
+       gain is about 2 dB under the worst corner.
+     - minor
+     - Fixed. The crossing is in `make crossings` (corner slow_hot_low_supply), and the
+       datasheet gives its minimum and maximum over the corners and the crossings, with
+       which is which.
+     - ``make crossings``, doc/crossings.md; datasheet
+   * - M7
+     - The README's results carry the history of earlier CI runs, and `make wakeup` ran
+       the typical corner twice and printed nothing for 8 min.
+     - minor
+     - Fixed. One table of results names its run, and the history is in the design
+       notes. `make wakeup` runs typical at 2.5 V once and says how long it takes.
+     - README; Makefile
+
+Review of the margin changes
+----------------------------
+
+The lower buffer and bias currents, the sequencer's new schedule and the shortened
+benches were reviewed by one reviewer who saw only the specification, the plan and a
+description of the change. The reviewer worked cases by hand, in Python, and in small
+ngspice decks of single kit devices and standard cells, among them an idealised buffer
+driving a quad with the old and the new sizes. No project bench, netlist or code was read
+or run in the review, and the sub-mixer change for the carrier (M1) was not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The description said that the degeneration fault is read by the sub-mixer's Gm
+       row. The specification asks for one circuit fault that moves a figure of the
+       model, and the IREF-shunt fault reads only a supply current.
+     - serious as described
+     - Already handled. Two faults apply the same patch: ``degeneration_gm`` on the Gm
+       row and ``degeneration_model`` on the model's gain, whose three model runs stay
+       in the sign-off run. The description left the second out.
+     - faults ``degeneration_gm``, ``degeneration_model``
+   * - V2
+     - The CI time was not restated. From the plan's per-bench figures the reviewer put
+       the two-core run at 69 to 89 min, depending on the cost of reltol 1e-4 at the new
+       window, the crossing's wake-up run and the model fault's runs.
+     - minor
+     - Measured instead of estimated: a mixer run at 18 ns takes 1.9 min with the
+       trapezoidal rule against 3.2 min at 22 ns with gear, and the whole run's time on
+       two cores is in the README. The crossing's wake-up run and the model fault's three
+       runs stay in CI.
+     - README, CI time and the table of runs
+   * - V3
+     - Active power at typical is 74.1 mW against the row of 75 mW, 1.2 % of margin on a
+       row that the drawn buffers and bias will load with their wiring.
+     - minor
+     - None here. The row holds the nominal typical run; the figure over mismatch is in
+       the datasheet. The drawn cells' wiring is measured when they are drawn.
+     - mixer bench ``power_margin``
+
+Checked and found sound in the same review: the load and common-mode resistors at the
+corners (95.7, 104.1 and 87.6 ohm; 0.148 V and 0.144 V of common-mode drop), the tail
+mirror (3.95 mA a tail at typical, still saturated at the crossing at slow_cold), the
+headroom at slow_cold (tail node at least 0.40 V in the slice, Gm VDS about 0.52 V),
+the power sum (29.1 mA by hand against 29.6 mA measured), the gate lines' slew and 2 %
+times inside their slots, the sequencer at the latest release (READY at 41.55 ns, at
+most about 42.1 ns) and the earliest (bias at least 10 ns before buf_en, READY near 32
+ns after the mixer tails settle near 28.4 ns), harmless metastability in the clock gate,
+short PD pulses, the LO at the quads with the smaller buffers (swing 13 % lower, time
+within +-0.1 V 3.75 to 4.06 ps, about 0.8 dB less third-harmonic efficiency, no class-C
+operation, no negative conductance near the load's), the mixer window from 2 ns against
+the npn13G2 thermal time constant of about 5 ns, the wake-up window from 60 ns, and the
+power-down bench with CLK running.

@@ -79,76 +79,102 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g
 
 ## Results
 
-The figures below come from `signoff run` on signoff/ibamix3.toml and signoff/core.toml in one CI job (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Two kinds of row were added after that job, the sequencer's checks on its routed netlist and the power-up current over mismatch, and their figures come from `signoff sim` runs of the flow and powerup benches. Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads; the sign-off command labels such a mixed run "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model's figures come from the model bench of the same run, with its parameters from block simulations of the extracted core, the buffers and the bias at each corner, and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source.
+Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 176f934 with an empty HOME, unless its row names another run. Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads, which is why the sign-off command labels those runs "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model's figures come from the model bench of the same run, with its parameters from block simulations of the extracted core, the buffers and the bias at each corner, and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source. In that run `signoff run` on signoff/ibamix3.toml met 50 of its 51 rows, the carrier row being pending, and failed one of its five faults (see below), and signoff/core.toml ended with SIGNOFF PASS. The same job on the other six cores, on commit 86a39a9, ended green: SIGNOFF OPEN on signoff/ibamix3.toml with every fault caught and only the pending carrier row missed (the same 17.6 dBc), and SIGNOFF PASS on signoff/core.toml.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain after wake-up, weaker sideband | at least -6 dB | 6.58 dB | 6.26 dB | 6.53 dB | extracted core | wakeup |
-| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns | 91.55 ns | 91.55 ns | 91.55 ns | extracted core | wakeup |
-| Currents within 2 %, after PD release | | 77.0 ns | 78.1 ns | 77.2 ns | extracted core | wakeup |
+| Conversion gain after wake-up, weaker sideband | at least -6 dB | 5.83 dB | 5.45 dB | 5.73 dB | extracted core | wakeup |
+| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns (ours 50 ns) | 41.55 ns | 41.55 ns | 41.55 ns | extracted core | wakeup |
+| Currents within 2 %, after PD release | | 36.95 ns | 38.13 ns | 37.21 ns | extracted core | wakeup |
 | READY before the currents settled | 0 | 0 | 0 | 0 | extracted core | wakeup |
-| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 6.58, 6.48 dB | 6.25, 6.10 dB | 6.52, 6.46 dB | extracted core | mixer |
-| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 61.3, 61.7 dBc | 70.7, 66.9 dBc | 77.1, 84.7 dBc | extracted core | mixer |
-| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.3 to 76.2 dBc | | | extracted core | mixer, seeds 1 to 20 |
-| Conversion gain, same 20 samples | | 6.30 to 6.73 dB | | | extracted core | mixer, seeds 1 to 20 |
-| Active power, both supplies | at most 115 mW at typical | 104.8 mW | 86.4 mW | 123.7 mW | extracted core | mixer |
-| Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.36 uA | extracted core, routed sequencer on the kit's cell netlists | pdcurrent |
-| Model against transistors on conversion gain | at most 1.5 dB | 0.50 dB | 0.55 dB | 0.37 dB | model against extracted core | model |
-| Conversion gain, f_LO 8.0 GHz (stretch: at least 0 dB) | | 7.08 dB | 6.80 dB | 6.89 dB | model | model |
-| Output 1 dB compression, into the next stage's 25 ohm resistors (stretch, no limit) | | -8.15 dBm | -8.62 dBm | -7.87 dBm | model, Gm pair only | model |
-| Fundamental suppression, f_LO 8.0 GHz | | 64.1 dBc | 68.0 dBc | 74.6 dBc | model | model |
-| Output noise floor, estimated from .noise | | 19.4 nV/rtHz | 17.5 nV/rtHz | 20.9 nV/rtHz | model | model |
-| Sequencer testbench and reset test, failed checks | 0 | 0 of 388,795 checks | | | RTL | sequencer |
+| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 5.93, 5.85 dB | 5.59, 5.45 dB | 5.84, 5.80 dB | extracted core | mixer |
+| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 62.6, 63.0 dBc | 66.6, 64.5 dBc | 75.6, 81.7 dBc | extracted core | mixer |
+| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 50.2 to 66.5 dBc | | | extracted core | mixer, seeds 1 to 20 |
+| Carrier at 3 f_LO, same 20 samples (ours, pending) | at least 30 dBc | 17.6 to 35.7 dBc | | | extracted core | mixer, seeds 1 to 20 |
+| Conversion gain, same 20 samples | | 5.60 to 6.12 dB | | | extracted core | mixer, seeds 1 to 20 |
+| Active power, both supplies | at most 115 mW at typical (ours 75 mW) | 74.1 mW | 61.5 mW | 87.2 mW | extracted core | mixer |
+| Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.65 uA | extracted core, routed sequencer on the kit's cell netlists | pdcurrent |
+| Model against transistors on conversion gain | at most 1.5 dB | 0.39 dB | 0.43 dB | 0.28 dB | model against extracted core | model |
+| Conversion gain, f_LO 8.0 GHz (stretch: at least 0 dB) | | 6.32 dB | 6.01 dB | 6.12 dB | model | model |
+| Output 1 dB compression, into the next stage's 25 ohm resistors (stretch, no limit) | | -8.91 dBm | -9.41 dBm | -8.64 dBm | model, Gm pair only | model |
+| Output 1 dB compression of the whole mixer, same power | | -10.1 dBm | | | extracted core | `make compression`, outside CI |
+| Fundamental suppression, f_LO 8.0 GHz | | 63.7 dBc | 67.1 dBc | 73.5 dBc | model | model |
+| Output noise floor, estimated from .noise | | 19.4 nV/rtHz | 17.6 nV/rtHz | 20.9 nV/rtHz | model | model |
+| Sequencer testbench and reset test, failed checks | 0 | 0 of 175,327 checks | | | RTL | sequencer |
 | Sequencer outputs unknown after PD from unknown flops | 0 | 0 | | | RTL | sequencer |
-| Route violations after detailed routing | 0 | 0 | | | routed sequencer | flow |
-| Worst setup or hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.40 ns (slow), 0.14 ns (fast), both hold | | | routed sequencer | flow |
-| Testbench and reset test on the routed netlist, failed checks and unknown outputs | 0 | 0 and 0 | | | routed sequencer, kit cell models | flow |
+| Route violations after detailed routing | 0 | 0 | | | routed sequencer, 18 cells | flow |
+| Worst setup or hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.754 ns (slow), 0.299 ns (fast), both hold | | | routed sequencer | flow |
+| Testbench and reset test on the routed netlist, failed checks and unknown outputs | 0 | 0 of 175,327 and 0 | | | routed sequencer, kit cell models | flow |
 | Flip-flops that no clock reaches | 0 | 0 | | | routed sequencer | flow |
 
-The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 6.75 dB, 91.55 ns and READY after the currents settled (76.7 ns), each held by a row of our own. Our other rows, all met in the same run:
+The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 6.17 dB, 41.55 ns and READY after the currents settled (36.67 ns), each held by a row of our own. Our other rows:
 
-| Row | Limit | typical | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| Core: rotation at the buffer sites | at most -35 dB | -43.8 dB | -48.7 dB | -59.6 dB | extracted core, buffers in their sites |
-| Core: smallest LO at a buffer input | at least 450 mV | 530 mV | 526 mV | 537 mV | extracted core, buffers in their sites |
-| Core: rotation, 20 mismatch samples | at most -35 dB | -45.7 to -42.3 dB | | | extracted core, buffers in their sites |
-| Filter rotation | at most -38 dB | -43.0 dB | -60.0 dB | -50.9 dB | ppf schematic |
-| Filter phase error | at most 2 degrees | 0.70 | 0.10 | 0.28 | ppf schematic |
-| Smallest LO at a buffer input | at least 450 mV | 482 mV | 469 mV | 498 mV | ppf schematic |
-| Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.035 to 0.484 ps | | | extracted core |
-| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 3.9 uA | 3.3 uA | 4.7 uA | extracted core |
-| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 3.93 to 3.97 uA | | | extracted core |
-| Model's gain at the specification's limit | at least -6 dB | 7.08 dB | 6.80 dB | 6.89 dB | model |
-
-The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. The mixer bench also prints the spurs for a spur table, each the weaker wanted sideband over the stronger spur (no limit):
-
-| Spur, f_LO 8.0 and 8.0625 GHz | typical | slow_cold | fast_hot |
+| Row | Limit | Least to greatest over the corners (worst) | Netlist |
 |---|---|---|---|
-| 2 f_LO +- f_BB | 69.5, 71.0 dBc | 69.8, 70.7 dBc | 71.1, 70.7 dBc |
-| 4 f_LO +- f_BB | 70.2, 70.3 dBc | 71.5, 73.0 dBc | 69.1, 69.5 dBc |
-| 5 f_LO +- f_BB | 55.9, 56.3 dBc | 60.7, 59.3 dBc | 66.9, 74.7 dBc |
-| 3 f_LO feedthrough | 66.2, 62.7 dBc | 62.0, 62.5 dBc | 64.3, 64.1 dBc |
+| Core: rotation at the buffer sites | at most -35 dB | -59.6 to -43.8 dB (typical) | extracted core, buffers in their sites |
+| Core: smallest LO at a buffer input | at least 450 mV | 526 to 538 mV (slow_cold) | extracted core, buffers in their sites |
+| Core: rotation, 20 mismatch samples | at most -35 dB | -45.7 to -42.3 dB | extracted core, buffers in their sites |
+| Filter rotation | at most -38 dB | -60.0 to -43.0 dB (typical) | ppf schematic |
+| Filter phase error | at most 2 degrees | 0.10 to 0.70 (typical) | ppf schematic |
+| Smallest LO at a buffer input | at least 450 mV | 469 to 498 mV (slow_cold) | ppf schematic |
+| Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.014 to 0.444 ps | extracted core |
+| Buffer tail-node slew margin, slow_cold | at least 1.2 | 1.46 | lobuf schematic |
+| Buffer's time within +-0.1 V of the crossing | at most 6 ps | 4.25 to 4.36 ps (slow_cold) | lobuf schematic |
+| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 4.31 to 6.17 uA (fast_hot) | extracted core |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 5.13 to 5.17 uA | extracted core |
+| Mixer-tail line within 2 % after mix_en | at most 8 ns | 5.23 to 6.18 ns (slow_cold) | bias schematic |
+| Wake-up time, every corner | at most 50 ns | 41.55 ns | extracted core |
+| Active power at typical | at most 75 mW | 74.1 mW | extracted core |
+| Carrier at 3 f_LO, 20 mismatch samples (pending) | at least 30 dBc | 17.6 to 35.7 dBc | extracted core |
+| Model's gain at the specification's limit | at least -6 dB | 6.01 to 6.32 dB (slow_cold) | model |
 
-Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V) by `make crossings`, whose tables are in doc/crossings.md. Every row was met there except active power at ss, -40 C and 2.75 V (116.6 mW), a row that the specification sets at the typical corner only. The spectrum of the mixer bench's window at typical and 8.0 GHz in that CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
+The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. Each is re-centred on the 4 mA buffers where it holds a current (bias_buffer_tails 9.9 to 12.1 mA, bias_followers 5.4 to 6.6 mA, lobuf_current at most 6.6 mA, bias_supply at most 2.5 mA), and the mixer-tail line must settle within 8 ns of mix_en, because READY follows one cycle later. The mixer bench also prints the spurs, each the weaker wanted sideband over the stronger spur (no limit):
 
-`signoff run` on signoff/ibamix3.toml ends with SIGNOFF PASS: all 44 rows of the specification and our own were met, and every planted fault was caught. The pending list holds only ppf_rppd_vmax and wakeup_schematic_probes, under which nothing fails.
+| Spur | typical, 8.0 and 8.0625 GHz | slow_cold | fast_hot | 20 mismatch samples, typical, 8.0 GHz |
+|---|---|---|---|---|
+| 2 f_LO +- f_BB | 69.8, 69.4 dBc | 69.6, 69.4 dBc | 70.9, 69.5 dBc | 34.2 to 59.5 dBc |
+| 4 f_LO +- f_BB | 71.0, 71.1 dBc | 72.0, 73.2 dBc | 69.2, 69.4 dBc | 32.8 to 55.5 dBc |
+| 5 f_LO +- f_BB | 56.3, 56.7 dBc | 61.1, 59.5 dBc | 69.5, 74.2 dBc | 48.4 to 74.2 dBc |
+| 3 f_LO carrier | 55.7, 56.0 dBc | 56.2, 55.8 dBc | 56.2, 56.5 dBc | 17.6 to 35.7 dBc |
 
-The CI job (`bash .ci/run` on a clean clone of the commit before the gate-level checks and the power-up mismatch row) took 41.6 min of wall time on 8 cores, of which 1.7 min were the build (the sequencer's flow included) and 39.9 min `signoff run`: 30.3 min for the macro's benches and 9.5 min for its planted faults, with the core's own run beside them. The critical path is the power-down run at fast_hot, 16.4 min on one core with the routed sequencer at transistor level, which the sign-off command starts after the 20 mismatch samples of the mixer (13.9 min in). The cold-crossing wake-up run took 12.6 min, a wakeup run at a corner 10.9 to 12.5 min, a model run 4.8 to 7.1 min, a mixer run 3.2 to 5.0 min, the flow bench 2.2 min and a power-up run 1.4 to 1.7 min, each on one core while the others were busy. This is over the 30 min that CI aims at.
+Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V, and ss at 105 C with VDD 2.25 V and wcs passives) by `make crossings` on commit 176f934, whose tables are in doc/crossings.md. Two rows were missed there. The sub-mixer's Gm reads 8.37 mS at ss, 105 C and 2.25 V against 8.5 mS, and stands in the pending list, while the mixer there still gives 3.47 dB of gain, the lowest over the corners and crossings. Our 75 mW power row, which holds the typical corner, reads 82.4 mW at ss, -40 C and 2.75 V. The spectrum of the mixer bench's window at typical and 8.0 GHz in the CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
 
-A later clean-clone run with every row above (the gate-level rows and the power-up mismatch row added) took 49.6 min of wall time and 219 min of CPU on 8 cores: 2.0 min of build, 28.0 min for the macro's 48 rows, all met, and 19.3 min for its five faults. The degeneration fault's six mixer runs ran two at a time there and set that stage's length. Its second fault stopped in its build, because the two degeneration faults rebuilt the layout at once and the kit's PCell library wrote its temporary files under fixed names (see the design notes); each layout build now has a temp folder of its own.
-
-Planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, are caught by that run:
+Planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, were caught in that run:
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
-| IREF power-down shunt left off (bias cell) | powerup_current | 219 to 223 uA at the three corners |
-| Sub-mixer degeneration at ten times its value, netlist and layout alike | conversion_gain | -6.1 to -7.6 dB at the six corner and LO points |
-| The same, on the model | model_gain_floor | -6.34, -6.98 and -5.87 dB at typical, slow_cold and fast_hot (transistors -6.74, -7.46 and -6.10 dB) |
-| buf_en and mix_en in swapped order (RTL) | sequencer_bench | 55,081 failed checks |
-| The clock gate's CLK and GATE pins swapped in its synthesised branch | sequencer_gate_bench | 178,060 failed checks on the routed netlist (flow bench run on a patched copy; the RTL benches still pass) |
+| IREF power-down shunt left off (bias cell) | powerup_current | 221 to 225 uA at the three corners |
+| Sub-mixer degeneration at ten times its value, netlist and layout alike | submix_gm | 1.97 to 2.27 mS at the three corners |
+| The same, on the model | model_gain_floor | -6.96, -7.57 and -6.53 dB at typical, slow_cold and fast_hot (transistors -7.19, -7.89 and -6.65 dB; six-core run) |
+| buf_en and mix_en in swapped order (RTL) | sequencer_bench | 20,673 failed checks |
+| The clock gate's CLK and GATE pins swapped in its synthesised branch | sequencer_gate_bench | 62,790 failed checks on the routed netlist and 4 unclocked flip-flops (the RTL benches still pass) |
 | One filter resistor drawn short (layout) | LVS of the core | no match |
 
-The IREF fault is read by the short power-up bench, whose VDD-up, VDDD-at-0 state holds the bias exactly as power-down does; the power-down bench took 6.7 min with the Icarus sequencer and read 218 uA with the shunt off, and takes about 16 min with the routed one.
+In the two-core run below, the model bench under the degeneration fault stopped at fast_hot: a note that ngspice wrote to stderr landed inside a value that the bench was reading from the same log, so the fault's row had no value there and the sign-off command failed the fault. The bench now reads values from stdout alone (design notes), and the six-core run below, on that commit, caught the fault at all three corners: -6.96, -7.57 and -6.53 dB at typical, slow_cold and fast_hot (transistors -7.19, -7.89 and -6.65 dB).
+
+## Time of the sign-off run
+
+The CI job pinned to two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 176f934, empty HOME) took 77.4 min of wall time and 137.9 CPU-minutes (135.9 user, 2.1 system): 2.2 min to install and build from source, 0.25 min of tests, 66.5 min for the macro's 51 rows and 8.3 min for its five faults, with the core's own run (DRC, LVS, extraction, its rows and its layout fault, 5.4 min of runs) beside them. That is over the 75 min aimed at. Another CI run and the crossing, compression and model sweeps were running on the other six cores at the same time, which this measurement does not separate out. The same job pinned to the other six cores (`taskset -c 2-7 bash .ci/run`, clean clone of commit 86a39a9, empty HOME) took 32.1 min of wall time (0.1 min install, 2.1 min build, 0.3 min tests, 29.7 min sign-off) and ended green; its CPU time was not recorded. The job was not timed on eight cores.
+
+The runs of the two-core job, from the times of their log files (`python3 -m ibamix3.runtimes`); each run has one core to itself, and a fault's runs follow its own patch and build:
+
+| Bench | Runs | Minutes, added up | Longest run |
+|---|---|---|---|
+| mixer (6 corner and LO points, 20 mismatch samples) | 26 | 48.0 | 2.8 |
+| wakeup (3 corners, the level-shifter crossing) | 4 | 29.2 | 8.6 |
+| powerup (3 corners, 20 mismatch samples) | 23 | 26.3 | 2.2 |
+| model (3 corners) | 3 | 12.6 | 5.1 |
+| pdcurrent (fast_hot) | 1 | 6.5 | 6.5 |
+| skew (20 mismatch samples) | 20 | 6.0 | 0.4 |
+| flow, sequencer | 2 | 1.6 | 1.5 |
+| ppf, lobuf, submix, bias (3 corners each) | 12 | 1.7 | 0.3 |
+| fault degeneration_model: build, then model at 3 corners | 3 | 13.9 | 6.3 |
+| fault iref_shunt_off: powerup at 3 corners | 3 | 5.2 | 2.1 |
+| fault clock_gate_pins_swapped: flow | 1 | 1.7 | 1.7 |
+| faults degeneration_gm and enable_order_swapped | 4 | 0.8 | 0.3 |
+| core: its rows at 3 corners and 20 mismatch samples, layout fault | 24 | 3.9 | 0.8 |
+
+The cuts that brought the run here from 97.8 min are in the design notes. The next cuts are the model fault's three model runs, which could take the model's gain from the block decks alone, and the 23 power-up runs.
 
 ## Tools
 

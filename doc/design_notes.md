@@ -200,3 +200,25 @@ The mixer-tail line carries about 1.2 pF rather than the 1.8 pF that the plan as
 ## A parallel make broke the sequencer's flow
 
 `make -j 2 all venv` stopped in the flow with "No rule to make target .../2_1_floorplan.sdc", because the flow's own make took the job server of the make above it and ran its stages out of order. flow/run.sh now clears the inherited make settings before it starts the flow, which runs serially as it always did.
+
+## Carrier at 3 f_LO under mismatch
+
+In 20 mismatch samples at typical the carrier at 3 f_LO stood 17.1 to 35.9 dBc under the weaker wanted sideband (mixer bench, extracted core, 6 mA buffers), against 62 to 66 dBc in the nominal runs, and 17.6 to 35.7 dBc with the 4 mA buffers. The three sub-mixers' third harmonics add in phase, so each one's carrier adds too. We separated the terms by switching the kit's draws off device by device (mm_ok = 0) in scratch netlists, first in a deck of one buffer driving one sub-mixer (20 samples, worst sample):
+
+| Draws on | Carrier, worst of 20 |
+|---|---|
+| All | 14.9 dBc |
+| Gm pair only | 16.0 dBc |
+| Quad only | 22.5 dBc |
+| Degeneration resistors only | 31.2 dBc |
+| Buffer only | 69.4 dBc |
+
+In the whole mixer bench with the 6 mA buffers, the Gm pairs' draws alone gave 24.7 dBc and every other draw 24.4 dBc. The Gm pair's term is its DC offset commutated onto every odd LO harmonic. The kit draws L once per instance with a 3 nm sigma whatever the device's area, and at L = 0.45 um the threshold roll-off turns that into about 3.7 mV of input offset, several times the area-scaled threshold draw. The quad's term comes from the npn13G2 area draw, 10 % an instance whatever Nx is. The two halves of a quad then cross at slightly different moments, and the charge that the 3 mA common-mode current moves on the emitter nodes at every crossing no longer cancels between them, which puts that current on the odd harmonics.
+
+Three attempts, each at typical with seeds 1 to 20:
+
+1. A Gm pair at L = 0.9 um and 864 um, at about the same gm/ID, in the one-buffer deck: the Gm pair's term rose from 16.1 to 31.7 dBc in the worst sample.
+2. Each quad device split into two Nx = 1 instances, in the same deck: the quad's term rose from 22.5 to 31.9 dBc.
+3. Both, with degeneration resistors of four times the area (16 um wide), drawn in layout/submix.py and extracted, with the 6 mA buffers: 28.6 to 49.9 dBc in the mixer bench. The gain fell from 6.58 to 2.14 dB at typical, because the larger devices load the quad emitters and the outputs and detune the tank, the 2 f_LO sideband fell to 26.1 dBc in the worst sample, and the baseband input capacitance grew about four times.
+
+With the tank retuned to 370 pH for the larger core, the third attempt gave 4.66 dB and 60.4 dBc at typical in one run. In its mixer runs with the draws split again (10 samples each), the sub-mixers' own draws and those of the filter, buffers, bias and tails each left a carrier near 41 dBc rms, the buffers alone 43.5 dBc, while one buffer driving one sub-mixer with ideal gate lines showed no carrier from the buffer's draws, so the buffers' part needs the macro's shared gate lines or the filter's drive and is not traced yet. The third attempt still misses 30 dBc and costs more than it buys, so it was not taken, and the row of our own (carrier_feedthrough_mismatch) stands in signoff/pending with 17.6 dBc. The next step is to take the two terms apart in the design: a Gm pair whose length is not at the kit's minimum without the width that loads the quad (a lower current density or a cascode between the pair and the quad), and quad devices of several instances each, with the tank retuned for their capacitance.
