@@ -24,7 +24,8 @@ Rpd pd_s pd 50
 Xseq bias_en buf_en clk mix_en pd ready 0 vddd ibamix3_seq
 XCready ready 0 cparasitic c=20f
 
-.options method=gear reltol=1e-4
+* trapezoidal, as in the mixer bench; gear read the same current in a longer run
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save i(vvdd) i(vvddd) v(bias_en) v(buf_en) v(mix_en)

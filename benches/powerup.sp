@@ -18,7 +18,8 @@ Rbufen buf_s buf_en 50
 Vmixen mix_s 0 0
 Rmixen mix_s mix_en 50
 
-.options method=gear reltol=1e-4
+* trapezoidal, as in the mixer bench; gear read the same current in a longer run
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save i(vvdd) i(vvddd) vdd xdut.vgbuf xdut.vgfol xdut.vgmix

@@ -24,7 +24,9 @@ Rpd pd_s pd 50
 * sequencer in Icarus
 .include $ROOT/benches/sequencer.inc
 
-.options method=gear reltol=1e-4
+* Trapezoidal, as in the mixer bench. Gear damps the 24 GHz output and read
+* 0.11 dB less gain at typical, in a longer run.
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(outp) v(outn) v(bbp) v(bbn) v(vdd_s) v(vddd_s) i(vvdd) i(vvddd) v(ready) v(pd)

@@ -23,6 +23,9 @@ F_LO = 8.0e9
 F_BB = 125e6
 WINDOW_V = 0.1
 RPPD_TOLERANCE = 0.05
+# the transistor run's coherent window: one period of f_BB, 64 of f_LO
+MIXER_START = 2e-9
+MIXER_STOP = 10e-9
 
 # ngspice lines that void a run, after the sign-off command's own list
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -475,13 +478,18 @@ def measure_static(folder, header, netlist, core, temperature):
 
 
 def run_mixer(folder, header, netlist):
-    """The whole mixer transient of benches/mixer.sp at this corner, measured as that bench is."""
+    """The whole mixer transient of benches/mixer.sp at this corner, on a window of one baseband period.
+
+    At 8.0 GHz the 2 to 10 ns window holds whole periods of the baseband, the LO and
+    both sidebands, as the bench's 2 to 18 ns window does; on the mixer bench's own
+    run at typical the two windows read 5.9311 and 5.9319 dB (design notes).
+    """
     template = ROOT / "benches" / "mixer.sp"
     setting = re.search(r"(?m)^\.param flo=(\S+) tstop=(\S+)\s*$", template.read_text())
     if not setting or spice_number(setting[1]) != F_LO or spice_number(setting[2]) != 18e-9:
         raise BenchError(f"benches/mixer.sp does not set flo to {F_LO:g} Hz and tstop to 18 ns")
-    simulate(write_deck(template, folder, header, netlist))
-    figures = spectrum.measure(*spectrum.read_wrdata(folder / "window.txt"), 2e-9, 18e-9, F_BB)
+    simulate(write_deck(template, folder, header, netlist, {setting[0]: f".param flo={setting[1]} tstop={MIXER_STOP:g}"}))
+    figures = spectrum.measure(*spectrum.read_wrdata(folder / "window.txt"), MIXER_START, MIXER_STOP, F_BB)
     return figures
 
 

@@ -153,6 +153,8 @@ Each cut was first checked against that run's figures at one corner (typical, 8.
 
 The step does not bind, because the truncation error already holds it near the LO edges. A looser reltol reads 0.9 dB less gain, so the mixer keeps 1e-4. With the window moved, the nominal 3 f_LO feedthrough reads 62.9 dBc instead of 66.2 dBc, which is its numerical floor; under mismatch it lies 25 to 45 dB higher. The shorter power-down and power-up windows catch more of the junction-charging tail after the supply ramp, so both figures read high, with wide margins to their 20 uA rows. The wakeup run now ends at 76.2 ns and takes its final currents and its coherent window from 60 to 76 ns, for the new schedule below, and the degeneration fault is read by the sub-mixer's Gm row, which it fails in seconds on the schematic cell. The model's own fault still reruns the model bench, because its row is the model's. See the README for the times of the whole run.
 
+A second round of cuts followed. The model bench's own transistor run, which the model is compared with, now stops at 10 ns and takes its window from 2 to 10 ns, one baseband period and 64 LO periods, which is coherent at 8.0 GHz, the only LO frequency that the model bench runs. On the mixer bench's own run at typical the 2 to 10 ns window reads 5.9311 dB against 5.9319 dB from 2 to 18 ns. The wakeup, power-down and power-up benches moved to the trapezoidal rule (next section but one). The wakeup run could not be shortened further: its window from 50 to 66 ns read 5.79 dB against 5.94 dB, because READY rises at 57 ns on the bench's time axis.
+
 ## Merged fingers read 0.27 dB less gain
 
 The rows stand on the extracted core with each MOS device's fingers merged (layout/parallel.py), which read 0.25 to 0.27 dB less gain than Magic's finger-by-finger netlist. We traced it with three mixer runs at typical and 8.0 GHz (6 to 22 ns window, 420 pH tank): 6.578 dB merged, 6.848 dB finger by finger, and 6.851 dB with only the three Gm pairs' 240 fingers left unmerged. The whole difference therefore sits in the Gm pairs. At the operating point the merged pair and the sum of its 40 fingers agree to four digits in current, gm, gds and every capacitance, so the difference is dynamic: an AC current into one quad's common emitter sees 33 ohm at -0.24 rad at 24 GHz with the merged pair and 33 ohm at -0.84 rad with its fingers, while the two agree at 4 GHz. PSP's gate resistance is one part of it, because a 34 ohm resistor in series with the fingers' gates moves the fingers' impedance part of the way toward the merged one (-0.77 rad at 24 GHz). We have not traced the rest inside the model. The merged netlist is the pessimistic one, it is what LVS compares, and a mixer run takes a quarter of the time, so every row stands on it.
@@ -163,7 +165,7 @@ READY rose 91.55 ns after PD release at every corner, while the currents settled
 
 ## Gear integration read the mixer's gain 0.17 dB low
 
-While cutting the sign-off run we compared the mixer bench's integration at typical and 8.0 GHz (2 to 18 ns window, extracted core, the 4 mA buffers) against gear at reltol 1e-5, which gave 5.989 dB and 62.22 dBc in 4.7 min. Gear at 1e-4, the bench's setting until then, read 5.818 dB and 60.83 dBc in 2.7 min, and trapezoidal integration at 1e-4 read 5.932 dB and 62.61 dBc in 1.9 min. Gear's damping of the 24 GHz output accounts for the low reading. The mixer bench now integrates with the trapezoidal rule, and its 20 mismatch samples and both LO frequencies at typical ran with it without a convergence failure. The wakeup, power-down and power-up benches keep gear, with which their start from zero supplies was made to converge. We did not try them with the trapezoidal rule.
+While cutting the sign-off run we compared the mixer bench's integration at typical and 8.0 GHz (2 to 18 ns window, extracted core, the 4 mA buffers) against gear at reltol 1e-5, which gave 5.989 dB and 62.22 dBc in 4.7 min. Gear at 1e-4, the bench's setting until then, read 5.818 dB and 60.83 dBc in 2.7 min, and trapezoidal integration at 1e-4 read 5.932 dB and 62.61 dBc in 1.9 min. Gear's damping of the 24 GHz output accounts for the low reading. The mixer bench now integrates with the trapezoidal rule, and its 20 mismatch samples and both LO frequencies at typical ran with it without a convergence failure. The wakeup, power-down and power-up benches kept gear at first, with which their start from zero supplies had been made to converge. Tried afterwards with the trapezoidal rule, one run each, they converged and read the same currents in less time: wakeup at typical 41.55 ns and 5.941 dB in 5.4 CPU-min against 41.55 ns and 5.827 dB in 6.8 min with gear (the gain again 0.11 dB lower under gear's damping), power-down at fast_hot 3.653 uA in 3.0 min against 3.648 uA in 5.6 min, power-up at typical 5.157 uA in 0.82 min against 5.157 uA in 1.01 min. The wakeup run at slow_cold with VDD 2.75 V, where gear's operating point once failed, and the power-up run at slow_cold also converged with it. All three now integrate with the trapezoidal rule.
 
 ## Power at 104.8 mW, with 2.6 mA unnamed
 
