@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all tables seq seqtest seqnet layout extracted venv test wakeup signoff crossings compression plots model-mismatch model-load model-band clean
+.PHONY: all tables seq seqtest seqnet layout lef extracted venv test wakeup signoff crossings compression plots model-mismatch model-load model-band clean
 
 all: seq seqnet layout extracted
 
@@ -38,12 +38,30 @@ $(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
 	  echo ".include $(STDCELL_SPICE)"; \
 	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
-# drawn core, written from its script and the kit's devices
-layout: $(BUILD)/gds/core.gds
+# drawn core and macro, written from their scripts and the kit's devices
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/ibamix3.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py --output $@
+
+# The macro reads the blocks' GDS and the sequencer's routed layout.
+$(BUILD)/gds/ibamix3.gds: layout/ibamix3.py $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds $(BUILD)/gds/bias.gds \
+  $(FLOW_RESULTS)/6_final.odb $(VENV)/.installed
+	$(PYTHON) layout/ibamix3.py --output $@
+
+# abstract and black box for the integrator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: $(BUILD)/lef/ibamix3.lef $(BUILD)/lef/ibamix3.v
+
+$(BUILD)/lef/ibamix3.lef: $(BUILD)/gds/ibamix3.gds layout/lef.tcl
+	mkdir -p $(BUILD)/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl $(abspath $<) $(abspath $@) > $(BUILD)/lef/magic.log 2>&1
+	test -s $@
+
+$(BUILD)/lef/ibamix3.v: $(BUILD)/lef/ibamix3.lef layout/blackbox.tcl
+	LEF=$< OUTPUT=$@ yosys -q -c layout/blackbox.tcl
 
 # Magic's extraction of the core with each device's fingers merged, which the
 # benches simulate
@@ -116,6 +134,7 @@ plots: model-band model-mismatch
 	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
 	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
+	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 420 --height 800
 
 # behavioural model at typical, outside CI: one model run, then its sweeps
 MODEL := $(BUILD)/model
