@@ -38,20 +38,29 @@ $(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
 	  echo ".include $(STDCELL_SPICE)"; \
 	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
-# drawn core, written from its script and the kit's devices
-layout: $(BUILD)/gds/core.gds
+# drawn core and LO buffer, written from their scripts and the kit's devices
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py --output $@
 
+# The buffer reads the site's size and pins from the core's script.
+$(BUILD)/gds/lobuf.gds: layout/lobuf.py layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/lobuf.py --output $@
+
 # Magic's extraction of the core with each device's fingers merged, which the
 # benches simulate
-extracted: $(BUILD)/extracted/core_merged.spice
+extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/parallel.py $(BUILD)/extracted/core.spice --output $@
+
+$(BUILD)/extracted/lobuf_merged.spice: $(BUILD)/gds/lobuf.gds ip/lobuf.spice layout/parallel.py $(VENV)/.installed
+	$(SIGNOFF) extract signoff/lobuf.toml lobuf
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --output $@
 
 venv: $(VENV)/.installed
 

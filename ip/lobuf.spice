@@ -31,10 +31,4 @@ XR2 cm outn vss rppd w=8u l=2.68u b=0
 * 4 mA x 37 ohm puts the high level 0.15 V below VDD
 XR3 vdd cm vss rppd w=16u l=2u b=0
 
-* wire loads
-XCW1 fp vss cparasitic c=3f
-XCW2 fn vss cparasitic c=3f
-XCW3 tail vss cparasitic c=10f
-XCW4 cm vss cparasitic c=3f
-
 .ends lobuf
