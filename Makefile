@@ -38,20 +38,28 @@ $(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
 	  echo ".include $(STDCELL_SPICE)"; \
 	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
-# drawn core, written from its script and the kit's devices
-layout: $(BUILD)/gds/core.gds
+# drawn core and bias cell, written from their scripts and the kit's devices
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/bias.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/core.py --output $@
 
+$(BUILD)/gds/bias.gds: layout/bias.py layout/devices.py $(VENV)/.installed
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/bias.py --output $@
+
 # Magic's extraction of the core with each device's fingers merged, which the
 # benches simulate
-extracted: $(BUILD)/extracted/core_merged.spice
+extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/bias_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/parallel.py $(BUILD)/extracted/core.spice --output $@
+
+$(BUILD)/extracted/bias_merged.spice: $(BUILD)/gds/bias.gds ip/bias.spice layout/parallel.py $(VENV)/.installed
+	$(SIGNOFF) extract signoff/bias.toml bias
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/bias.spice --output $@
 
 venv: $(VENV)/.installed
 

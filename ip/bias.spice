@@ -116,12 +116,4 @@ XMMIXOFFP mixoff mixb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 XMMIXONN mixon mixa vss vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMMIXONP mixon mixa vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
-* wire loads
-XCW1 iref vss cparasitic c=5f
-XCW2 pgbuf vss cparasitic c=5f
-XCW3 pgfol vss cparasitic c=5f
-XCW4 pgmix vss cparasitic c=5f
-XCW5 bufon vss cparasitic c=5f
-XCW6 mixon vss cparasitic c=5f
-
 .ends bias
