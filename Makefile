@@ -38,8 +38,8 @@ $(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
 	  echo ".include $(STDCELL_SPICE)"; \
 	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
-# drawn core, LO buffer and macro, written from their scripts and the kit's devices
-layout: $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds $(BUILD)/gds/ibamix3.gds
+# drawn core, LO buffer, bias and macro, written from their scripts and the kit's devices
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/ibamix3.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
@@ -49,6 +49,10 @@ $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devi
 $(BUILD)/gds/lobuf.gds: layout/lobuf.py layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/lobuf.py --output $@
+
+$(BUILD)/gds/bias.gds: layout/bias.py layout/devices.py $(VENV)/.installed
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/bias.py --output $@
 
 # The macro reads the blocks' GDS and the sequencer's routed layout.
 $(BUILD)/gds/ibamix3.gds: layout/ibamix3.py $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds $(BUILD)/gds/bias.gds \
@@ -70,7 +74,7 @@ $(BUILD)/lef/ibamix3.v: $(BUILD)/lef/ibamix3.lef layout/blackbox.tcl
 
 # Magic's extraction of the core with each device's fingers merged, which the
 # benches simulate
-extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice
+extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice $(BUILD)/extracted/bias_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/core.toml core
@@ -79,6 +83,10 @@ $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf
 $(BUILD)/extracted/lobuf_merged.spice: $(BUILD)/gds/lobuf.gds ip/lobuf.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/lobuf.toml lobuf
 	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --output $@
+
+$(BUILD)/extracted/bias_merged.spice: $(BUILD)/gds/bias.gds ip/bias.spice layout/parallel.py $(VENV)/.installed
+	$(SIGNOFF) extract signoff/bias.toml bias
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/bias.spice --output $@
 
 venv: $(VENV)/.installed
 
