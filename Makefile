@@ -50,8 +50,8 @@ $(BUILD)/gds/lobuf.gds: layout/lobuf.py layout/core.py layout/ppf.py layout/subm
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/lobuf.py --output $@
 
-# Magic's extraction of the core with each device's fingers merged, which the
-# benches simulate
+# Magic's extractions with each device's fingers merged, which the benches
+# simulate; the buffer's devices keep their schematic names for the benches' probes
 extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
@@ -60,7 +60,7 @@ $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf
 
 $(BUILD)/extracted/lobuf_merged.spice: $(BUILD)/gds/lobuf.gds ip/lobuf.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/lobuf.toml lobuf
-	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --output $@
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --schematic ip/lobuf.spice --output $@
 
 venv: $(VENV)/.installed
 
