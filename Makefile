@@ -80,8 +80,11 @@ wakeup: seq layout extracted venv
 	@echo "wakeup: one transient of the whole macro at typical, 2.5 V, about 7 min of one core"
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --samples 0 --at vdd=2.5
 
+# every configuration: the drawn cells' own, then the macro's
+CELL_CONFIGS := $(filter-out signoff/ibamix3.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: seq seqnet layout extracted venv
-	$(SIGNOFF) run signoff/core.toml
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run signoff/ibamix3.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
