@@ -1,4 +1,4 @@
-"""Bias cell: kit devices in rows over their taps, Metal4 channels above each row, Metal5 spines at the right."""
+"""Bias cell: three level shifters side by side, then the drivers, the NMOS mirror, the PMOS feeds and the local diodes."""
 
 import argparse
 import pathlib
@@ -17,10 +17,11 @@ CUT = 0.19
 CONTACT = 0.16
 
 # device slot
-# Two stacks sit left of each device: the source's (when it is routed) and the gate's.
+# A routed source has its stack left of the gate's, so only those devices need the wider slot.
 SOURCE_X = -1.1
 GATE_X = -0.45
-LEFT = 1.4
+LEFT_ROUTED = 1.4
+LEFT_TIED = 0.75
 RIGHT = 0.4
 PAD = 0.2
 
@@ -28,21 +29,13 @@ PAD = 0.2
 TAP_START = 1.5
 SEGMENT_GAP = 4.0  # nBuLay of the vdd and vddd wells 3.2 um apart
 DEVICE_Y = 2.0
-TRACK = 0.4
-SUPPLY_TRACK = 0.8
-TRACK_SPACE = 0.4
-SPINE = 0.6
-SPINE_PITCH = 1.2
+TRACK = 0.3
+SUPPLY_TRACK = 0.5
+TRACK_SPACE = 0.3
+CHANNEL_MARGIN = 0.5
+SPINE = 0.4
+SPINE_PITCH = 0.8
 SUPPLIES = ("vdd", "vss", "vddd")
-LINE_GAP = 1.2
-
-
-def line(net):
-    """Tracks of one gate line are kept together, and apart from the others'."""
-    for rank, key in enumerate(("buf", "fol", "mix"), 1):
-        if key in net:
-            return rank
-    return 0
 
 box = devices.box
 
@@ -68,8 +61,12 @@ class Mos:
         return self.ng * self.pitch + 0.30
 
     @property
+    def left(self):
+        return LEFT_TIED if self.tied else LEFT_ROUTED
+
+    @property
     def slot(self):
-        return LEFT + self.active + RIGHT
+        return self.left + self.active + RIGHT
 
 
 def dummy(kind, w, l):
@@ -147,12 +144,19 @@ class Segment:
         return TAP_START + sum(mos.slot for mos in self.items)
 
 
-def draw_row(library, cell, segments, y0):
-    """Taps, devices and the channel above them; returns the terminals and the channel's floor."""
+def row_width(segments):
+    return sum(segment.width for segment in segments) + SEGMENT_GAP * (len(segments) - 1)
+
+
+def row_height(segments):
+    return DEVICE_Y + max(mos.w for segment in segments for mos in segment.items) + 0.63
+
+
+def draw_row(library, cell, segments, x0, y0):
+    """Taps and devices; returns the terminals and the row's top."""
     terminals = []
-    height = max(mos.w for segment in segments for mos in segment.items)
-    top = y0 + DEVICE_Y + height + 0.63
-    x = 0.0
+    top = y0 + row_height(segments)
+    x = x0
     for segment in segments:
         length = segment.width
         if segment.kind == "n":
@@ -160,71 +164,166 @@ def draw_row(library, cell, segments, y0):
             tap_top, tap_middle = y0 + 0.6, y0 + 0.39
         else:
             cell.add(gdstk.Reference(devices.pcell(library, "ntap1", w=f"{length:.2f}u", l="1u"), (x, y0)))
-            box(cell, NWELL, x - 0.7, y0 - 0.7, x + length + 0.7, y0 + DEVICE_Y + height + 0.7)
+            box(cell, NWELL, x - 0.7, y0 - 0.7, x + length + 0.7, top + 0.07)
             tap_top, tap_middle = y0 + 0.9, y0 + 0.5
         stack(cell, x + 0.5, tap_middle)
         terminals.append((segment.tap, x + 0.5, tap_middle))
         slot = x + TAP_START
         for mos in segment.items:
-            terminals += draw_mos(library, cell, mos, slot + LEFT, y0 + DEVICE_Y, tap_top)
+            terminals += draw_mos(library, cell, mos, slot + mos.left, y0 + DEVICE_Y, tap_top)
             slot += mos.slot
         x += length + SEGMENT_GAP
-    return terminals, top + 0.7, x - SEGMENT_GAP
+    return terminals, top
 
 
-def draw_channel(cell, terminals, floor, leaving):
-    """One Metal4 track a net; nets in `leaving` run on to the x given there. Returns {net: [(y, x1)]} and the top."""
+def track_width(net):
+    return SUPPLY_TRACK if net in SUPPLIES else TRACK
+
+
+def channel_height(order):
+    return 2 * CHANNEL_MARGIN + sum(track_width(net) for net in order) + TRACK_SPACE * (len(order) - 1)
+
+
+def draw_channel(cell, order, terminals, floor, leaving, start=None):
+    """Metal2 tracks in the given order, bottom up, each terminal on a Metal3 drop from its row.
+
+    A net may be listed more than once (supplies, as shields); its terminals land on the
+    first of its tracks. leaving maps a net to the x where its tracks must run on to, and
+    start to the x where they must begin. Returns {net: [track y]}.
+    """
     nets = {}
     for net, x, y in terminals:
         nets.setdefault(net, []).append((x, y))
-    tracks = {}
-    y, group = floor, 0
-    for net in sorted(nets, key=lambda name: (line(name), name not in SUPPLIES, name)):
-        width = SUPPLY_TRACK if net in SUPPLIES else TRACK
-        if line(net) != group:
-            y += LINE_GAP
-            group = line(net)
+    span = [x for x, _ in (point for points in nets.values() for point in points)]
+    start = start or {}
+    tracks, drops = {}, []
+    y = floor + CHANNEL_MARGIN
+    for net in order:
+        width = track_width(net)
         middle = y + width / 2
-        xs = [x for x, _ in nets[net]]
-        x1 = leaving[net] if net in leaving else max(xs) + PAD
-        box(cell, METAL4, min(xs) - PAD, middle - width / 2, x1, middle + width / 2)
-        for x, ty in nets[net]:
-            box(cell, METAL3, x - 0.15, ty, x + 0.15, middle + 0.15)
-            cut(cell, VIA3, x, middle)
-        tracks[net] = [(middle, x1)]
+        first = net not in tracks
+        points = nets.get(net, []) if first else []
+        xs = [x for x, _ in points] or [min(span), max(span)]
+        x0, x1 = min(xs) - PAD, max(xs) + PAD
+        if net in start:
+            x0 = min(x0, start[net] - PAD)
+        if net in leaving:
+            x0, x1 = min(x0, leaving[net] - SPINE), max(x1, leaving[net])
+        box(cell, METAL2, x0, middle - width / 2, x1, middle + width / 2)
+        for x, ty in points:
+            box(cell, METAL3, x - 0.15, ty, x + 0.15, middle + (0.15 if ty < middle else -0.15))
+            cut(cell, VIA2, x, middle)
+            drops.append((net, x, min(ty, middle), max(ty, middle)))
+        tracks.setdefault(net, []).append(middle)
         y += width + TRACK_SPACE
-    return tracks, y
+    missing = set(nets) - set(order)
+    if missing:
+        raise ValueError(f"no track for {sorted(missing)}")
+    for k, (net, x, low, high) in enumerate(drops):
+        for other, ox, olow, ohigh in drops[k + 1:]:
+            if net != other and abs(x - ox) < 0.55 and low < ohigh and olow < high:
+                raise ValueError(f"drops of {net} and {other} meet at x {x:.2f}")
+    return tracks
+
+
+def attach(terminals, below, above):
+    """Split a row's terminals between the channel above (preferred) and the one below."""
+    up, down = [], []
+    for terminal in terminals:
+        net = terminal[0]
+        if net in above:
+            up.append(terminal)
+        elif net in below:
+            down.append(terminal)
+        else:
+            raise ValueError(f"{net} has no track on either side of its row")
+    return up, down
+
+
+def draw_spine(cell, x, low, high, ends, width):
+    """A Metal3 spine, joined to the Metal2 tracks that end on it."""
+    box(cell, METAL3, x - SPINE / 2, low, x + SPINE / 2, high)
+    for ty in ends:
+        devices.cut_array(cell, VIA2, x - SPINE / 2, ty - width / 2, x + SPINE / 2, ty + width / 2, CUT, 0.22, 0.05)
 
 
 # level shifter, drawn once and placed three times
-# Nets inside it are local; en, a, off and the supplies leave at its right edge.
-SHIFTER_NMOS = [
-    Mos("n", 1, 0.45, 1, "inb", "en", "vss"),
-    Mos("n", 4, 0.45, 1, "lsb", "en", "vss"),
-    Mos("n", 4, 0.45, 1, "ls", "inb", "vss"),
-    Mos("n", 0.5, 2, 1, "ls", "lsb", "vss"),
-    Mos("n", 2, 0.45, 1, "a", "ls", "vss"),
-    Mos("n", 2, 0.45, 1, "b", "lsb", "vss"),
-    Mos("n", 2, 0.45, 1, "off", "b", "vss"),
-]
-SHIFTER_VDDD = [Mos("p", 2, 0.45, 1, "inb", "en", "vddd")]
-SHIFTER_PMOS = [
-    Mos("p", 1, 1.8, 1, "lsb", "ls", "vdd"),
-    Mos("p", 1, 1.8, 1, "ls", "lsb", "vdd"),
-    Mos("p", 0.5, 10, 1, "lsb", "vss", "vdd"),
-    Mos("p", 4, 0.45, 1, "a", "ls", "vdd"),
-    Mos("p", 4, 0.45, 1, "b", "lsb", "vdd"),
-    Mos("p", 4, 0.45, 1, "off", "b", "vdd"),
-]
 SHIFTER_ROWS = [
-    [Segment("n", "vss", SHIFTER_NMOS)],
-    [Segment("p", "vddd", SHIFTER_VDDD), Segment("p", "vdd", SHIFTER_PMOS)],
+    [Segment("n", "vss", [
+        Mos("n", 1, 0.45, 1, "inb", "en", "vss"),
+        Mos("n", 4, 0.45, 1, "lsb", "en", "vss"),
+        Mos("n", 4, 0.45, 1, "ls", "inb", "vss"),
+        Mos("n", 0.5, 2, 1, "ls", "lsb", "vss"),
+        Mos("n", 2, 0.45, 1, "a", "ls", "vss"),
+        Mos("n", 2, 0.45, 1, "b", "lsb", "vss"),
+        Mos("n", 2, 0.45, 1, "off", "b", "vss"),
+    ])],
+    [Segment("p", "vdd", [
+        Mos("p", 1, 1.8, 1, "lsb", "ls", "vdd"),
+        Mos("p", 1, 1.8, 1, "ls", "lsb", "vdd"),
+        Mos("p", 4, 0.45, 1, "a", "ls", "vdd"),
+        Mos("p", 4, 0.45, 1, "b", "lsb", "vdd"),
+        Mos("p", 4, 0.45, 1, "off", "b", "vdd"),
+    ])],
+    [Segment("p", "vddd", [Mos("p", 2, 0.45, 1, "inb", "en", "vddd")]),
+     Segment("p", "vdd", [Mos("p", 0.5, 10, 1, "lsb", "vss", "vdd")])],
 ]
-SHIFTER_PORTS = ("en", "a", "off", "vdd", "vss", "vddd")
-SHIFTER_INNER = ("inb", "ls", "lsb", "b")
+SHIFTER_CHANNELS = [
+    ["vss", "en", "inb", "ls", "lsb", "b", "a", "off"],
+    ["ls", "lsb", "b", "a", "off", "vdd"],
+    ["en", "inb", "lsb", "vss", "vddd", "vdd"],
+]
+SHIFTER_SPINES = ["en", "inb", "ls", "lsb", "b", "vddd", "vss", "vdd", "a", "off"]
+SHIFTER_UP = ("a", "off", "vdd", "vss", "vddd")
+SHIFTER_DOWN = ("en", "vdd", "vss", "vddd")
+CELL_BOTTOM = -0.7
 
-# ON drivers, which differ in size, and the PMOS line pull-ups
-DRIVER_ROWS = [
+
+def draw_stack(library, cell, rows, channels, x0=0.0, y0=0.0, leaving=None, start=None, offsets=None):
+    """Rows bottom up, each with the channel in `channels` above it; a terminal takes the
+    channel above its row when its net has a track there, otherwise the one below.
+    Returns {net: [track y]} for every net and the top."""
+    tracks = {}
+    below = []
+    pending = []
+    y = y0
+    offsets = offsets or [0.0] * len(rows)
+    for k, segments in enumerate(rows):
+        terminals, top = draw_row(library, cell, segments, x0 + offsets[k], y)
+        up, down = attach(terminals, below, channels[k])
+        if k > 0:
+            drawn = draw_channel(cell, channels[k - 1], pending + down, floor, leaving or {}, start)
+            for net, ys in drawn.items():
+                tracks.setdefault(net, []).extend(ys)
+        elif down:
+            raise ValueError("the first row has no channel below")
+        pending, below, floor = up, channels[k], top
+        y = top + channel_height(channels[k])
+    drawn = draw_channel(cell, channels[-1], pending, floor, leaving or {}, start)
+    for net, ys in drawn.items():
+        tracks.setdefault(net, []).extend(ys)
+    return tracks, floor + channel_height(channels[-1])
+
+
+def draw_shifter(library):
+    cell = gdstk.Cell("bias_shifter")
+    rows = max(row_width(segments) for segments in SHIFTER_ROWS)
+    spine_x = {net: rows + 0.9 + k * SPINE_PITCH for k, net in enumerate(SHIFTER_SPINES)}
+    width = rows + 0.9 + (len(SHIFTER_SPINES) - 1) * SPINE_PITCH + SPINE / 2
+    leaving = {net: x + SPINE / 2 for net, x in spine_x.items()}
+    tracks, height = draw_stack(library, cell, SHIFTER_ROWS, SHIFTER_CHANNELS, leaving=leaving)
+    for net, x in spine_x.items():
+        ends = tracks[net]
+        low = CELL_BOTTOM if net in SHIFTER_DOWN else min(ends) - 0.4
+        high = height if net in SHIFTER_UP else max(ends) + 0.4
+        draw_spine(cell, x, low, high, ends, track_width(net))
+    box(cell, THICK_OXIDE, -0.6, -0.6, width + 0.3, height)
+    library.add(cell)
+    return cell, spine_x, width + 0.3, height
+
+
+# drivers of the switch and shunt gates, above their shifters
+DRIVER_ROW = [
     Segment("n", "vss", [
         Mos("n", 2, 0.45, 1, "biason", "biasa", "vss"),
         Mos("n", 6, 0.45, 2, "bufon", "bufa", "vss"),
@@ -234,9 +333,6 @@ DRIVER_ROWS = [
         Mos("p", 4, 0.45, 1, "biason", "biasa", "vdd"),
         Mos("p", 6, 0.45, 4, "bufon", "bufa", "vdd"),
         Mos("p", 6, 0.45, 2, "mixon", "mixa", "vdd"),
-        Mos("p", 2, 0.45, 1, "pgbuf", "biason", "vdd"),
-        Mos("p", 2, 0.45, 1, "pgfol", "biason", "vdd"),
-        Mos("p", 2, 0.45, 1, "pgmix", "biason", "vdd"),
     ]),
 ]
 
@@ -257,7 +353,7 @@ MIRROR_ROW = [
 ]
 
 # PMOS feeds in 4 um fingers, as simulated, since the narrow-width effect sets each mirror's ratio;
-# each diode between the two halves of its output device
+# each diode between the two halves of its output device, the line pull-ups at the end
 FEED_ROW = [
     Segment("p", "vdd", [
         dummy("p", 4, 0.45),
@@ -271,10 +367,13 @@ FEED_ROW = [
         Mos("p", 4, 0.45, 1, "pgmix", "pgmix", "vdd"),
         Mos("p", 4, 0.45, 7, "feedmix", "pgmix", "vdd"),
         dummy("p", 4, 0.45),
+        Mos("p", 2, 0.45, 1, "pgbuf", "biason", "vdd"),
+        Mos("p", 2, 0.45, 1, "pgfol", "biason", "vdd"),
+        Mos("p", 2, 0.45, 1, "pgmix", "biason", "vdd"),
     ]),
 ]
 
-# local diodes, switches and shunts, top row, under the gate lines' pins
+# local diodes, switches and shunts, under the gate lines' pins
 DIODE_ROW = [
     Segment("n", "vss", [
         Mos("n", 11, 0.45, 6, "feedbuf", "vgbuf", "vss"),
@@ -289,100 +388,109 @@ DIODE_ROW = [
     ]),
 ]
 
+# Channels bottom up. Each line's pg, feed and gate nets get a track of their own with a
+# supply track between lines, because the mixer line's start-up coupled into the follower line.
+CHANNELS = [
+    ["vddd", "biasoff", "bufoff", "mixoff", "vss", "biasa", "bufa", "mixa", "vdd", "biason", "bufon", "mixon"],
+    ["vdd", "biasoff", "vss", "iref"],
+    ["pgbuf", "vss", "pgfol", "vss", "pgmix", "vss"],
+    ["vdd", "feedbuf", "vdd", "feedfol", "vdd", "feedmix", "vdd", "biason"],
+    ["bufoff", "bufon", "mixoff", "mixon", "vss", "vgbuf", "vss", "vgfol", "vss", "vgmix", "vss"],
+]
+SPINES = ["vdd", "biason", "biasoff", "bufon", "bufoff", "mixon", "mixoff", "vss"]
 SHIFTERS = [("bias", "bias_en"), ("buf", "buf_en"), ("mix", "mix_en")]
-TOP_PINS = ("vgbuf", "vgfol", "vgmix")
-BOTTOM_PINS = ("iref", "bias_en", "buf_en", "mix_en", "vdd", "vddd", "vss")
+GATE_LINES = ("vgbuf", "vgfol", "vgmix")
+PROBED = ("biason", "biasoff", "bufon", "bufoff", "mixon", "mixoff")
+PIN_X = 0.6  # gate line pins left of the diode row, one Metal5 strap each
+PIN_PITCH = 1.0
 
 
-def row_width(segments):
-    return sum(segment.width for segment in segments) + SEGMENT_GAP * (len(segments) - 1)
-
-
-def draw_rows(library, cell, rows, leaving, y=0.0):
-    """Rows bottom up, each with its channel; returns {net: [(y, x1)]} of the leaving tracks and the top."""
-    tracks = {}
-    for segments in rows:
-        terminals, floor, _ = draw_row(library, cell, segments, y)
-        channel, top = draw_channel(cell, terminals, floor, leaving)
-        for net, ends in channel.items():
-            if net in leaving:
-                tracks.setdefault(net, []).extend(ends)
-        y = top + 0.6
-    return tracks, y
-
-
-def draw_spine(cell, x, low, high, ends, width):
-    box(cell, METAL5, x - SPINE / 2, low, x + SPINE / 2, high)
-    for ty, x1 in ends:
-        box(cell, METAL4, x1 - 0.1, ty - width / 2, x + SPINE / 2, ty + width / 2)
-        devices.cut_array(cell, VIA4, x - SPINE / 2, ty - width / 2, x + SPINE / 2, ty + width / 2, CUT, 0.22, 0.05)
-
-
-def draw_shifter(library):
-    cell = gdstk.Cell("bias_shifter")
-    rows = max(row_width(segments) for segments in SHIFTER_ROWS) + 0.5
-    spine_x = {net: rows + 0.8 + k * SPINE_PITCH for k, net in enumerate(SHIFTER_INNER)}
-    right = rows + 0.8 + len(SHIFTER_INNER) * SPINE_PITCH
-    leaving = {net: x + SPINE / 2 for net, x in spine_x.items()}
-    leaving.update({net: right for net in SHIFTER_PORTS})
-    tracks, height = draw_rows(library, cell, SHIFTER_ROWS, leaving)
-    for net, x in spine_x.items():
-        ends = tracks.pop(net)
-        draw_spine(cell, x, min(ty for ty, _ in ends) - 0.4, max(ty for ty, _ in ends) + 0.4, ends, TRACK)
-    box(cell, THICK_OXIDE, -0.6, -0.6, right, height)
-    library.add(cell)
-    return cell, tracks, right, height
+def fit(library, segments, x, y, below, above, pending, floor, leaving, start):
+    """The smallest shift of a row that keeps its drops clear of the row below's in their channel."""
+    for step in range(200):
+        shift = step * 0.1
+        scratch = gdstk.Cell("scratch")
+        found, _ = draw_row(library, scratch, segments, x + shift, y)
+        _, down = attach(found, below, above)
+        try:
+            draw_channel(scratch, below, pending + down, floor, leaving, start)
+        except ValueError as error:
+            if "meet" in str(error):
+                continue
+            raise
+        return shift
+    raise ValueError("no shift clears the row's drops")
 
 
 def draw_bias(library):
     top = gdstk.Cell("bias")
     library.add(top)
-    shifter, shifter_tracks, shifter_width, shifter_height = draw_shifter(library)
-    rows = [DRIVER_ROWS, MIRROR_ROW, FEED_ROW, DIODE_ROW]
-    right = max([row_width(segments) for segments in rows] + [shifter_width]) + 0.5
+    shifter, shifter_spines, shifter_width, shifter_height = draw_shifter(library)
 
-    # Every net that meets another row, or has a pin, gets a spine.
-    # Each line's nets share a group of spines, with a supply between the groups,
-    # because the mixer line starting up coupled into the other two.
-    spines = ["iref", "bias_en", "buf_en", "mix_en", "biasoff", "biasa", "biason", "vss",
-              "bufoff", "bufa", "bufon", "pgbuf", "feedbuf", "vgbuf", "vdd",
-              "pgfol", "feedfol", "vgfol", "vddd",
-              "mixoff", "mixa", "mixon", "pgmix", "feedmix", "vgmix"]
-    spine_x = {net: right + 0.8 + k * SPINE_PITCH for k, net in enumerate(spines)}
-    width = right + 0.8 + len(spines) * SPINE_PITCH
-
-    # shifters at the bottom, next to the enable pins
-    tracks, y = {}, 0.0
-    for prefix, enable in SHIFTERS:
-        top.add(gdstk.Reference(shifter, (0, y)))
+    # shifters side by side, enables and supplies down to the bottom edge
+    terminals = []
+    for k, (prefix, enable) in enumerate(SHIFTERS):
+        x = k * (shifter_width + 0.6)
+        top.add(gdstk.Reference(shifter, (x, 0)))
         names = {"en": enable, "a": f"{prefix}a", "off": f"{prefix}off"}
-        for port, ends in shifter_tracks.items():
-            net = names.get(port, port)
-            for ty, x1 in ends:
-                tracks.setdefault(net, []).append((ty + y, x1))
-        y += shifter_height + 0.6
+        for port in SHIFTER_UP:
+            terminals.append((names.get(port, port), x + shifter_spines[port], shifter_height))
+        devices.label(top, enable, METAL3, (x + shifter_spines["en"], CELL_BOTTOM + 0.3))
+        if k == 0:
+            for supply in SUPPLIES:
+                devices.label(top, supply, METAL3, (x + shifter_spines[supply], CELL_BOTTOM + 0.3))
+    width = 3 * shifter_width + 1.2
 
-    # drivers, mirror, feeds and diodes above
-    drawn, y = draw_rows(library, top, rows, {net: right for net in spines}, y)
-    for net, ends in drawn.items():
-        tracks.setdefault(net, []).extend(ends)
-    height = y
+    rows = [DRIVER_ROW, MIRROR_ROW, FEED_ROW, DIODE_ROW]
+    offset = 3 * PIN_PITCH + 0.6
+    right = offset + max(row_width(segments) for segments in rows) + 3.0
+    spine_x = {net: right + k * SPINE_PITCH for k, net in enumerate(SPINES)}
+    leaving = {net: x + SPINE / 2 for net, x in spine_x.items()}
+    start = {"iref": 0.0}
+    start.update({net: PIN_X + k * PIN_PITCH for k, net in enumerate(GATE_LINES)})
 
-    # spines, on to the edge for the pins
+    # drivers, mirror, feeds and diodes, over the channel above the shifters
+    floor = shifter_height
+    y = floor + channel_height(CHANNELS[0])
+    tracks = {}
+    below = CHANNELS[0]
+    pending = terminals
+    for k, segments in enumerate(rows):
+        shift = fit(library, segments, offset, y, below, CHANNELS[k + 1], pending, floor, leaving, start)
+        found, row_top = draw_row(library, top, segments, offset + shift, y)
+        up, down = attach(found, below, CHANNELS[k + 1])
+        for net, ys in draw_channel(top, CHANNELS[k], pending + down, floor, leaving, start).items():
+            tracks.setdefault(net, []).extend(ys)
+        pending, below, floor = up, CHANNELS[k + 1], row_top
+        y = row_top + channel_height(CHANNELS[k + 1])
+    for net, ys in draw_channel(top, CHANNELS[-1], pending, floor, leaving, start).items():
+        tracks.setdefault(net, []).extend(ys)
+    height = y + 0.5
+
+    # spines at the right
     for net, x in spine_x.items():
         ends = tracks[net]
-        low = min(ty for ty, _ in ends) - 0.4
-        high = max(ty for ty, _ in ends) + 0.4
-        if net in BOTTOM_PINS:
-            low = 0.0
-        if net in TOP_PINS:
-            high = height
-        draw_spine(top, x, low, high, ends, SUPPLY_TRACK if net in SUPPLIES else TRACK)
-        if net in BOTTOM_PINS or net in TOP_PINS:
-            devices.label(top, net, METAL5, (x, 0.5 if net in BOTTOM_PINS else height - 0.5))
+        draw_spine(top, x, min(ends) - 0.4, max(ends) + 0.4, ends, track_width(net))
+        if net in PROBED:
+            devices.label(top, net, METAL3, (x, max(ends)))
+    width = max(width, right + len(SPINES) * SPINE_PITCH)
 
-    box(top, THICK_OXIDE, -0.6, -0.6, right, height)
-    return top, width, height
+    # gate line pins, Metal5 straps from their tracks to the top edge
+    for k, net in enumerate(GATE_LINES):
+        x, ty = start[net], tracks[net][0]
+        for metal in (METAL3, METAL4):
+            box(top, metal, x - 0.3, ty - 0.3, x + 0.3, ty + 0.3)
+        cut(top, VIA2, x, ty)
+        cut(top, VIA3, x, ty)
+        cut(top, VIA4, x, ty)
+        box(top, METAL5, x - 0.3, ty - 0.3, x + 0.3, height)
+        devices.label(top, net, METAL5, (x, height - 0.3))
+
+    # IREF pin on the left edge
+    devices.label(top, "iref", METAL2, (0.1, tracks["iref"][0]))
+
+    box(top, THICK_OXIDE, -0.6, -0.6, width, height)
+    return top, width + 0.6, height + 0.6
 
 
 def main(argv=None):
