@@ -38,8 +38,8 @@ $(BUILD)/seqnet/ibamix3_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
 	  echo ".include $(STDCELL_SPICE)"; \
 	  cat $(BUILD)/seqnet/ibamix3_seq.cdl; } > $@
 
-# drawn core and LO buffer, written from their scripts and the kit's devices
-layout: $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds
+# drawn core, LO buffer and bias, written from their scripts and the kit's devices
+layout: $(BUILD)/gds/core.gds $(BUILD)/gds/lobuf.gds $(BUILD)/gds/bias.gds
 
 $(BUILD)/gds/core.gds: layout/core.py layout/ppf.py layout/submix.py layout/devices.py $(VENV)/.installed
 	mkdir -p $(BUILD)/gds
@@ -50,9 +50,14 @@ $(BUILD)/gds/lobuf.gds: layout/lobuf.py layout/core.py layout/ppf.py layout/subm
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/lobuf.py --output $@
 
+$(BUILD)/gds/bias.gds: layout/bias.py layout/devices.py $(VENV)/.installed
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/bias.py --output $@
+
 # Magic's extractions with each device's fingers merged, which the benches
-# simulate; the buffer's devices keep their schematic names for the benches' probes
-extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice
+# simulate; the buffer's and the bias's devices keep their schematic names for
+# the benches' probes
+extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice $(BUILD)/extracted/bias_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/core.toml core
@@ -61,6 +66,10 @@ $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf
 $(BUILD)/extracted/lobuf_merged.spice: $(BUILD)/gds/lobuf.gds ip/lobuf.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/lobuf.toml lobuf
 	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --schematic ip/lobuf.spice --output $@
+
+$(BUILD)/extracted/bias_merged.spice: $(BUILD)/gds/bias.gds ip/bias.spice layout/parallel.py $(VENV)/.installed
+	$(SIGNOFF) extract signoff/bias.toml bias
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/bias.spice --schematic ip/bias.spice --output $@
 
 venv: $(VENV)/.installed
 

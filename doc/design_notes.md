@@ -224,3 +224,27 @@ Three attempts, each at typical with seeds 1 to 20:
 3. Both, with degeneration resistors of four times the area (16 um wide), drawn in layout/submix.py and extracted, with the 6 mA buffers: 28.6 to 49.9 dBc in the mixer bench. The gain fell from 6.58 to 2.14 dB at typical, because the larger devices load the quad emitters and the outputs and detune the tank, the 2 f_LO sideband fell to 26.1 dBc in the worst sample, and the baseband input capacitance grew about four times.
 
 With the tank retuned to 370 pH for the larger core, the third attempt gave 4.66 dB and 60.4 dBc at typical in one run. In its mixer runs with the draws split again (10 samples each), the sub-mixers' own draws and those of the filter, buffers, bias and tails each left a carrier near 41 dBc rms, the buffers alone 43.5 dBc, while one buffer driving one sub-mixer with ideal gate lines showed no carrier from the buffer's draws, so the buffers' part needs the macro's shared gate lines or the filter's drive and is not traced yet. The third attempt still misses 30 dBc and costs more than it buys, so it was not taken, and the row of our own (carrier_feedthrough_mismatch) stands in signoff/pending with 17.6 dBc. The next step is to take the two terms apart in the design: a Gm pair whose length is not at the kit's minimum without the width that loads the quad (a lower current density or a cascode between the pair and the quad), and quad devices of several instances each, with the tank retuned for their capacitance.
+
+## Drawn LO buffer
+
+The buffer is one drawn cell (layout/lobuf.py) that fills each of the core's 45 by 40 um sites, its inputs on Metal5 at the top edge where the filter's phases arrive and its outputs on Metal3 at the bottom edge over the sub-mixer's LO inputs. The followers, their sinks, the pair's two Nx = 2 devices and the load resistors are mirrored about the cell's axis. The 32-finger tail runs across the bottom with a dummy finger at each end, and the two LO outputs run down the axis, crossed once on Metal4 because the left input drives the right output. Its own configuration (signoff/lobuf.toml) holds the crossing time at the quad bases with the drawn cell, 4.48 to 4.65 ps over the corners, and a load resistor drawn at half its width fails its LVS.
+
+LVS refuses the schematic's cparasitic wire estimates as ideal elements, so they left ip/lobuf.spice with the drawing. Every macro bench now simulates the merged extraction, in which the merged MOS devices take their schematic names (layout/parallel.py --schematic), because the buffer bench and the wakeup bench probe the tail and the sinks by name. The buffer bench's slew margin had taken the tail node's capacitance from the devices' operating point plus an estimated 10 fF of wire. The extraction puts 34 fF of wire on that node (21 fF to vss, 8 fF to vgtail, 4 fF to the LO nets), so the bench now adds 34 fF. The margin at slow_cold reads 1.40 against 1.46 on the schematic.
+
+| Buffer bench, typical | Schematic with estimated wires | Extracted, merged |
+|---|---|---|
+| Swing | 0.456 V | 0.460 V |
+| 10 to 90 % edge | 28.2 ps | 29.9 ps |
+| Time within +-0.1 V of the crossing | 4.25 ps | 4.43 ps |
+| Delay | 6.14 ps | 6.78 ps |
+| Tail headroom | 0.758 V | 0.757 V |
+
+In one mixer run at typical and 8.0 GHz the drawn buffers cost 0.10 dB of gain (5.932 to 5.836 dB), moved the suppression from 62.6 to 61.9 dBc and the power from 74.06 to 74.05 mW, and added 11 % of run time (107 to 119 CPU-seconds a run).
+
+## Drawn bias and its follower line
+
+The bias cell (layout/bias.py, 90.9 by 102.3 um) holds the three level shifters side by side along its bottom edge, their on-drivers above them, then the nmos mirror with the reference and its copies interdigitated between end dummies, the pmos feed mirrors with each diode between the halves of its output device, and at the top the local diodes with their switches and shunts, where the three gate lines leave on Metal5. Each pair of rows shares a Metal2 channel, and the pg, feed and gate-line tracks of each line are separated by supply tracks. Its own configuration (signoff/bias.toml) holds the buffer-tail line's current with its drains at 0.4 V (11.00, 10.51 and 11.42 mA at typical, slow_cold and fast_hot), and a follower copy drawn at half its width fails its LVS.
+
+A first cut lifted every terminal to a Metal4 channel and ran 25 Metal5 spines down one edge, 91.6 by 183.9 um. In the macro's bias bench with its extraction at typical, the follower line settled to 2 % in 15.82 ns against its 15 ns row, where the schematic settles in 4.09 ns. The line had settled by 26 ns and was then kicked when the mixer line started: the mixer shifter's output (mixa) falls by 2.5 V and the mixer feed by 1.75 V within 2 ns, and through 1.2 to 1.9 fF each on shared spines they pulled pgfol down by 35 mV, so the follower sinks ran 6.8 % high at 35 ns. Deleting only those capacitors from the extraction brought the line to 5.79 ns. The redrawn cell keeps mixa in the channel between the shifters and their drivers, and the coupling from the follower nets to the other lines' nets fell from 22.9 fF to 5.4 fF. With the extracted cell the lines settle in 5.81, 5.48 and 5.99 ns at typical (buffer tails, followers, mixer tails) and 6.78, 6.45 and 7.50 ns at slow_cold. The rest of the gap to the schematic (4.3, 4.1 and 5.2 ns at typical) comes from the extracted level shifters, which raise bufon about 2.5 ns later. The mixer-tail line at slow_cold keeps 0.5 ns to its 8 ns row.
+
+The cell is wider than the 60 um we aimed at, because each shifter with its 10 um keeper, its own VDDD well and its spines is about 30 um wide. LVS refuses the schematic's cparasitic wire estimates, so they left ip/bias.spice with the drawing, as the buffer's did.
