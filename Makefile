@@ -72,8 +72,9 @@ $(BUILD)/lef/ibamix3.lef: $(BUILD)/gds/ibamix3.gds layout/lef.tcl
 $(BUILD)/lef/ibamix3.v: $(BUILD)/lef/ibamix3.lef layout/blackbox.tcl
 	LEF=$< OUTPUT=$@ yosys -q -c layout/blackbox.tcl
 
-# Magic's extraction of the core with each device's fingers merged, which the
-# benches simulate
+# Magic's extractions with each device's fingers merged, which the benches
+# simulate; the buffer's and the bias's devices keep their schematic names for
+# the benches' probes
 extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice $(BUILD)/extracted/bias_merged.spice
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
@@ -82,11 +83,11 @@ $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf
 
 $(BUILD)/extracted/lobuf_merged.spice: $(BUILD)/gds/lobuf.gds ip/lobuf.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/lobuf.toml lobuf
-	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --output $@
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/lobuf.spice --schematic ip/lobuf.spice --output $@
 
 $(BUILD)/extracted/bias_merged.spice: $(BUILD)/gds/bias.gds ip/bias.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/bias.toml bias
-	$(PYTHON) layout/parallel.py $(BUILD)/extracted/bias.spice --output $@
+	$(PYTHON) layout/parallel.py $(BUILD)/extracted/bias.spice --schematic ip/bias.spice --output $@
 
 venv: $(VENV)/.installed
 
@@ -106,8 +107,11 @@ wakeup: seq layout extracted venv
 	@echo "wakeup: one transient of the whole macro at typical, 2.5 V, about 7 min of one core"
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --samples 0 --at vdd=2.5
 
+# every configuration: the drawn cells' own, then the macro's
+CELL_CONFIGS := $(filter-out signoff/ibamix3.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: seq seqnet layout extracted venv
-	$(SIGNOFF) run signoff/core.toml
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run signoff/ibamix3.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
