@@ -6,7 +6,7 @@ SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 .PHONY: all tables seq seqtest seqnet layout lef extracted venv test wakeup signoff crossings compression plots model-mismatch model-load model-band clean
 
-all: seq seqnet layout extracted
+all: seq seqnet layout extracted lef
 
 seq: $(BUILD)/ibamix3_seq
 
@@ -110,7 +110,7 @@ wakeup: seq layout extracted venv
 # every configuration: the drawn cells' own, then the macro's
 CELL_CONFIGS := $(filter-out signoff/ibamix3.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: seq seqnet layout extracted venv
+signoff: seq seqnet layout extracted lef venv
 	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run signoff/ibamix3.toml
 
@@ -155,7 +155,7 @@ plots: model-band model-mismatch
 	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
 	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
-	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 420 --height 800
+	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 420 --height 720
 
 # behavioural model at typical, outside CI: one model run, then its sweeps
 MODEL := $(BUILD)/model

@@ -216,8 +216,8 @@ def draw_lobuf(library):
             box(cell, METAL1, x + strip, 1.9, x + strip + 0.16, TAIL_Y + 0.1)
     box(cell, THICK_OXIDE, dummies[0] - 0.27, TAIL_Y - 0.52, dummies[1] + DUMMY + 0.27, edge + 0.52)
 
-    # gate lines out to the left edge
-    box(cell, METAL4, 0, VGTAIL_Y[0], AXIS + 3.2, VGTAIL_Y[1])
+    # gate lines across the cell, so that the top chains the sites
+    box(cell, METAL4, 0, VGTAIL_Y[0], WIDTH, VGTAIL_Y[1])
     box(cell, METAL4, 0, VGFOL_Y[0], WIDTH, VGFOL_Y[1])
 
     # common resistor XR3 from the vdd rail to the loads' heads
