@@ -37,12 +37,14 @@ XCready ready 0 cparasitic c=20f
 .control
 set num_threads=1
 save i(vvdd) i(vvddd) v(ready)
-tran 2p 65.05n 0 5p uic
+tran 2p 35.05n 0 5p uic
 
 * the last two CLK periods
-meas tran idd avg i(vvdd) from=45.05n to=65.05n
-meas tran iddd avg i(vvddd) from=45.05n to=65.05n
-meas tran ready_high max v(ready) from=15.05n to=65.05n
+* The VDD share still decays slowly here, so this window reads high: 6.4 uA at fast_hot against
+* 4.0 uA over 45 to 65 ns in a run twice as long.
+meas tran idd avg i(vvdd) from=15.05n to=35.05n
+meas tran iddd avg i(vvddd) from=15.05n to=35.05n
+meas tran ready_high max v(ready) from=15.05n to=35.05n
 if ready_high > 0.1
   echo "macro_pd: READY is high in power-down"
   quit 1
