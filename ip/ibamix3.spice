@@ -14,7 +14,9 @@ Xbuf2 ph240p ph240n lo2p lo2n vgbuf vgfol vdd vss lobuf
 * mirrors, power-down switches, level shifters
 Xbias iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd vss bias
 
-* gate lines across the macro
+* Gate lines between the cells. In the drawn macro's flat extraction the whole
+* nets hold 147, 64 and 119 fF, of which the cells' own extractions hold all
+* but about 11, 12 and 3 fF, so 50 fF each stays as a pessimistic estimate.
 XCWvgbuf vgbuf vss cparasitic c=50f
 XCWvgfol vgfol vss cparasitic c=50f
 XCWvgmix vgmix vss cparasitic c=50f
