@@ -37,6 +37,12 @@ SPINE = 0.4
 SPINE_PITCH = 0.8
 SUPPLIES = ("vdd", "vss", "vddd")
 
+# Supply feeds, from "SG13G2 Process Specification" Rev. 1.2, section 2.15 (Maximum Current
+# Densities, 11 years at 105 C): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a
+# cut. The cell draws about 2.2 mA; every part of the feed path is sized for 3 mA or more.
+FEED = 2.0
+WIDE_SPACE = 0.3
+
 box = devices.box
 
 
@@ -312,14 +318,18 @@ def draw_shifter(library):
     width = rows + 0.9 + (len(SHIFTER_SPINES) - 1) * SPINE_PITCH + SPINE / 2
     leaving = {net: x + SPINE / 2 for net, x in spine_x.items()}
     tracks, height = draw_stack(library, cell, SHIFTER_ROWS, SHIFTER_CHANNELS, leaving=leaving)
+    lows = {}
     for net, x in spine_x.items():
         ends = tracks[net]
         low = CELL_BOTTOM if net in SHIFTER_DOWN else min(ends) - 0.4
         high = height if net in SHIFTER_UP else max(ends) + 0.4
         draw_spine(cell, x, low, high, ends, track_width(net))
+        lows[net] = low
     box(cell, THICK_OXIDE, -0.6, -0.6, width + 0.3, height)
     library.add(cell)
-    return cell, spine_x, width + 0.3, height
+    # free Metal3 right of the vdd spine, up to the first spine that starts there
+    pad_top = min(low for net, low in lows.items() if spine_x[net] > spine_x["vdd"]) - WIDE_SPACE
+    return cell, spine_x, width + 0.3, height, pad_top
 
 
 # drivers of the switch and shunt gates, above their shifters
@@ -422,10 +432,75 @@ def fit(library, segments, x, y, below, above, pending, floor, leaving, start):
     raise ValueError("no shift clears the row's drops")
 
 
+def via_stack(cell, x0, y0, x1, y1, metals, vias):
+    for metal in metals:
+        box(cell, metal, x0, y0, x1, y1)
+    for via in vias:
+        devices.cut_array(cell, via, x0, y0, x1, y1, CUT, 0.22, 0.05)
+
+
+def draw_strap(cell, segments, x0, y0, end):
+    """Metal2 over a row's tap and the gap above it, on Via1 all along the tap, out to x = end.
+
+    The strap clears the sources of the untied devices; returns its bottom and top.
+    """
+    bottom = y0 - CHANNEL_MARGIN + WIDE_SPACE
+    top = min(y0 + DEVICE_Y + mos.w / 2 - PAD for segment in segments for mos in segment.items
+              if not mos.dummy) - WIDE_SPACE
+    holes = []
+    x = x0
+    for segment in segments:
+        low, high = (0.09, 0.69) if segment.kind == "n" else (0.03, 0.97)
+        devices.cut_array(cell, VIA1, x + 0.9, y0 + low + 0.05, x + segment.width - 0.21, y0 + high - 0.05, CUT, 0.22)
+        slot = x + TAP_START
+        for mos in segment.items:
+            if not mos.tied:
+                sx, sy = slot + mos.left + SOURCE_X, y0 + DEVICE_Y - 0.43
+                reach = PAD + WIDE_SPACE
+                holes.append(gdstk.rectangle((sx - reach, sy - reach), (sx + reach, sy + reach)))
+            slot += mos.slot
+        x += segment.width + SEGMENT_GAP
+    strap = gdstk.rectangle((x0 + 0.16, bottom), (end, top))
+    cell.add(*gdstk.boolean(strap, holes, "not", layer=METAL2[0], datatype=METAL2[1]))
+    return bottom, top
+
+
+def draw_feeds(cell, pads, pad_top, placed, right, floor):
+    """Each pin climbs to Metal5 and runs round to a wide Metal3 spine beside the signal spines,
+    and the tap of each row that carries current is strapped to its spine on Metal2.
+
+    The pads stay clear of the shifters' supply spines, so the narrow spines and channel tracks
+    hang off the taps and carry only what the shifters and drivers draw.
+    """
+    # Metal4 starts above the top's feed and enable tracks along the bottom edge
+    clear = 7.4
+    spines = {"vdd": right + 0.6, "vss": right + 0.6 + FEED + 0.6}
+    turns = {"vss": pad_top, "vdd": pad_top + FEED + 1.0}
+    stack_top = floor + 0.1 + 3.0
+    for net, (x0, x1) in pads.items():
+        sx = spines[net]
+        via_stack(cell, x0, clear, x1, pad_top, (METAL3, METAL4, METAL5), (VIA3, VIA4))
+        box(cell, METAL5, x0, clear, x1, turns[net] + FEED)
+        box(cell, METAL5, x0, turns[net], sx + FEED, turns[net] + FEED)
+        box(cell, METAL5, sx, turns[net], sx + FEED, stack_top)
+        via_stack(cell, sx, floor + 0.1, sx + FEED, stack_top, (METAL3, METAL4, METAL5), (VIA3, VIA4))
+
+    # rows strapped to their spines
+    highest = {}
+    for segments, net in ((MIRROR_ROW, "vss"), (FEED_ROW, "vdd"), (DIODE_ROW, "vss")):
+        x0, y0 = next((x, y) for row, x, y in placed if row is segments)
+        sx = spines[net]
+        bottom, top = draw_strap(cell, segments, x0, y0, sx + FEED)
+        devices.cut_array(cell, VIA2, sx, bottom, sx + FEED, top, CUT, 0.22, 0.05)
+        highest[net] = max(highest.get(net, 0.0), top)
+    for net, sx in spines.items():
+        box(cell, METAL3, sx, floor + 0.1, sx + FEED, highest[net])
+
+
 def draw_bias(library):
     top = gdstk.Cell("bias")
     library.add(top)
-    shifter, shifter_spines, shifter_width, shifter_height = draw_shifter(library)
+    shifter, shifter_spines, shifter_width, shifter_height, pad_top = draw_shifter(library)
 
     # shifters side by side, enables and supplies down to the bottom edge
     terminals = []
@@ -436,10 +511,16 @@ def draw_bias(library):
         for port in SHIFTER_UP:
             terminals.append((names.get(port, port), x + shifter_spines[port], shifter_height))
         devices.label(top, enable, METAL3, (x + shifter_spines["en"], CELL_BOTTOM + 0.3))
-        if k == 0:
-            for supply in SUPPLIES:
-                devices.label(top, supply, METAL3, (x + shifter_spines[supply], CELL_BOTTOM + 0.3))
+    devices.label(top, "vddd", METAL3, (shifter_spines["vddd"], CELL_BOTTOM + 0.3))
     width = 3 * shifter_width + 1.2
+
+    # vdd and vss pins right of the vdd spine of the first and second shifter
+    pads = {}
+    for k, net in enumerate(("vdd", "vss")):
+        x = k * (shifter_width + 0.6)
+        pads[net] = (x + shifter_spines["vdd"] + SPINE / 2 + WIDE_SPACE, (k + 1) * (shifter_width + 0.6) - WIDE_SPACE)
+        box(top, METAL3, pads[net][0], CELL_BOTTOM, pads[net][1], pad_top)
+        devices.label(top, net, METAL3, (sum(pads[net]) / 2, CELL_BOTTOM + 0.3))
 
     rows = [DRIVER_ROW, MIRROR_ROW, FEED_ROW, DIODE_ROW]
     offset = 3 * PIN_PITCH + 0.6
@@ -455,9 +536,11 @@ def draw_bias(library):
     tracks = {}
     below = CHANNELS[0]
     pending = terminals
+    placed = []
     for k, segments in enumerate(rows):
         shift = fit(library, segments, offset, y, below, CHANNELS[k + 1], pending, floor, leaving, start)
         found, row_top = draw_row(library, top, segments, offset + shift, y)
+        placed.append((segments, offset + shift, y))
         up, down = attach(found, below, CHANNELS[k + 1])
         for net, ys in draw_channel(top, CHANNELS[k], pending + down, floor, leaving, start).items():
             tracks.setdefault(net, []).extend(ys)
@@ -474,6 +557,7 @@ def draw_bias(library):
         if net in PROBED:
             devices.label(top, net, METAL3, (x, max(ends)))
     width = max(width, right + len(SPINES) * SPINE_PITCH)
+    draw_feeds(top, pads, pad_top, placed, spine_x["vss"] + SPINE / 2, shifter_height + channel_height(CHANNELS[0]))
 
     # gate line pins, Metal5 straps from their tracks to the top edge
     for k, net in enumerate(GATE_LINES):

@@ -255,10 +255,10 @@ def draw_macro(library, build):
     stack(top, width - PIN, TRACKS["vddd"] - PIN / 2, width, TRACKS["vddd"] + PIN / 2, METAL4, TOPMETAL1)
     devices.label(top, "vddd", TOPMETAL1, (width - 1.0, TRACKS["vddd"]))
 
-    # the bias's supply strips onto their tracks
+    # the bias's supply pins onto their tracks, over the pins' whole width
     for net in ("vdd", "vss", "vddd"):
-        x = bias_pins[net][1][0]
-        stack(top, x - 0.2, TRACKS[net] - FEED / 2, x + 0.2, TRACKS[net] + FEED / 2, METAL3, METAL4)
+        _, _, (x0, _, x1, _) = bias_pins[net]
+        stack(top, x0, TRACKS[net] - FEED / 2, x1, TRACKS[net] + FEED / 2, METAL3, METAL4)
 
     # iref straight west on the bias's own Metal2
     _, (x, y), _ = bias_pins["iref"]
