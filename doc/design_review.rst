@@ -494,13 +494,16 @@ what was done and the run that now covers it.
      - Pinned to two cores the CI job took 97.8 min and 190 CPU-minutes, 22 min under
        CI's limit before the drawn cells and the quadrature pair add theirs.
      - serious
-     - Partly fixed. The mixer window is 2 to 18 ns and its transient uses the
-       trapezoidal rule (closer to a reltol 1e-5 reference than gear, and 30 % faster),
-       the wakeup run ends at 76.2 ns for the new schedule, the power-down and power-up
-       runs average earlier, and the degeneration fault is read by the sub-mixer's Gm row.
-       Each cut was checked at one corner first (design notes). Pinned to two cores the
-       job now takes 77.4 min and 137.9 CPU-minutes, still over the 75 min aimed at, with
-       another run on the other six cores at the same time.
+     - Fixed. The mixer window is 2 to 18 ns and its transient uses the trapezoidal
+       rule (closer to a reltol 1e-5 reference than gear, and 30 % faster), the wakeup
+       run ends at 76.2 ns for the new schedule, the power-down and power-up runs average
+       earlier, and the degeneration fault is read by the sub-mixer's Gm row. A first
+       two-core run took 77.4 min. Then the model's own transistor run took its window
+       from 2 to 10 ns (one baseband period, 0.0008 dB from the 16 ns window) and the
+       wakeup, power-down and power-up benches moved to the trapezoidal rule. Each cut
+       was checked at one corner first (design notes). Pinned to two cores, a clean
+       clone of commit 184260a took 62.5 min and 118.3 CPU-minutes, green, with layout
+       and simulation runs on four of the other six cores.
      - README, CI time and the table of runs
    * - M3
      - The commutation row reads eta3 = 1.04 to 1.06 against ideal hard switching, which
