@@ -52,6 +52,7 @@ PAIR_X = (AXIS - 10.05, AXIS - 3.35)  # two units of the Nx=2 device at the npn 
 LOAD_X = AXIS - 9.0
 SPLIT_X = 8.0  # fp line from the follower down to the pair's bases
 TAIL_LINE_X = sum(PAIR_X) / 2
+TAIL_X = round(AXIS - (32 * FINGER + 0.3) / 2, 3)
 DUMMY = 1.13
 GAP = 0.64
 
@@ -107,7 +108,9 @@ def draw_half(library):
     box(half, METAL2, EDGE, 1.0, EDGE + TAP, 2.2)
 
     # follower sink XM1 with a shorted dummy at each end, gates facing the gate lines below
-    # Sources meet on a Metal1 bar over the top edge, which runs out to the tap column.
+    # The middle source strip carries two fingers (0.73 mA at 1.1 mA), twice the rating of
+    # 0.16 um Metal1, so the sources are strapped on 0.5 um Metal2 with a via every 0.41 um
+    # and meet on a 1 um Metal2 bar out to the tap column. The drains leave on Metal3.
     device_x = SINK_X + DUMMY + GAP
     right_dummy = device_x + 3 * FINGER + 0.3 + GAP
     half.add(gdstk.Reference(devices.pcell(library, "nmosHV", w="33u", l="0.45u", ng=3), (device_x, SINK_Y)))
@@ -115,20 +118,27 @@ def draw_half(library):
     stack(half, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2, METAL1, METAL4)
     top = SINK_Y + SINK_W
     bar = (top + 0.24, top + 0.62)
+    strap = (top + 0.24, top + 1.24)
+    strap_right = strip_x(device_x, 2) + 0.25
     box(half, METAL1, EDGE, bar[0], right_dummy + 1.13, bar[1])
+    box(half, METAL2, EDGE, strap[0], strap_right, strap[1])
+    cuts(half, VIA1, EDGE + 1.0, bar[0], strap_right, bar[1])
+    drain_y = (SINK_Y + 4.75, SINK_Y + 6.25)
     for strip in range(4):
         x = strip_x(device_x, strip)
         if strip % 2 == 0:
             box(half, METAL1, x - 0.08, top, x + 0.08, bar[0])
+            box(half, METAL1, x - 0.145, SINK_Y + 0.1, x + 0.145, top)
+            box(half, METAL2, x - 0.25, SINK_Y + 0.1, x + 0.25, strap[1])
+            cuts(half, VIA1, x - 0.145, SINK_Y + 0.1, x + 0.145, top)
         else:
-            stack(half, x - 0.145, SINK_Y + 5.15, x + 0.145, SINK_Y + 5.85, METAL1, METAL2)
+            stack(half, x - 0.145, drain_y[0], x + 0.145, drain_y[1], METAL1, METAL3)
     for x in (SINK_X, right_dummy):
         dummy(half, library, x, SINK_Y, SINK_W, below=True)
         for strip in (0.07, 0.9):
             box(half, METAL1, x + strip, top, x + strip + 0.16, bar[0])
     box(half, THICK_OXIDE, SINK_X - 0.27, SINK_Y - 0.52, right_dummy + DUMMY + 0.27, top + 0.52)
-    drain_y = (SINK_Y + 5.1, SINK_Y + 5.9)
-    box(half, METAL2, device_x, drain_y[0], SPLIT_X + 0.4, drain_y[1])
+    box(half, METAL3, strip_x(device_x, 1) - 0.145, drain_y[0] + 0.35, SPLIT_X + 0.4, drain_y[1] - 0.35)
 
     # follower XQ1 under its input pin; collector straight up to the vdd rail
     half.add(gdstk.Reference(npn, (FOLLOWER_X, FOLLOWER_Y)))
@@ -146,7 +156,7 @@ def draw_half(library):
     box(half, METAL2, FOLLOWER_X, FOLLOWER_Y - 0.4, SPLIT_X + 0.4, FOLLOWER_Y + 0.4)
     base_line = (PAIR_Y - 1.75, PAIR_Y - 1.25)
     box(half, METAL3, SPLIT_X - 0.4, base_line[0], SPLIT_X + 0.4, FOLLOWER_Y + 0.4)
-    for y0, y1 in ((FOLLOWER_Y - 0.4, FOLLOWER_Y + 0.4), drain_y, base_line):
+    for y0, y1 in ((FOLLOWER_Y - 0.4, FOLLOWER_Y + 0.4), base_line):
         cuts(half, VIA2, SPLIT_X - 0.4, y0, SPLIT_X + 0.4, y1)
 
     # pair XQ3, two units abutting on their substrate rings
@@ -156,13 +166,18 @@ def draw_half(library):
         box(half, METAL1, x - 0.5, base_line[0], x + 0.5, PAIR_Y - 1.02)
         stack(half, x - 0.3, base_line[0], x + 0.3, base_line[1], METAL1, METAL2)
         box(half, METAL1, x - 0.925, PAIR_Y + 1.01, x + 0.925, PAIR_Y + 2.6)
-        stack(half, x - 0.925, PAIR_Y + 1.8, x + 0.925, PAIR_Y + 2.6, METAL1, METAL2)
+        stack(half, x - 0.925, PAIR_Y + 1.01, x + 0.925, PAIR_Y + 2.6, METAL1, METAL2)
 
     # emitters joined on Metal2, and the tail line down between the units
-    box(half, METAL2, PAIR_X[0], PAIR_Y - 0.5, PAIR_X[1], PAIR_Y + 0.5)
-    box(half, METAL3, TAIL_LINE_X - 0.6, TAIL_Y + 4.4, TAIL_LINE_X + 0.6, PAIR_Y + 0.5)
-    cuts(half, VIA2, TAIL_LINE_X - 0.6, PAIR_Y - 0.5, TAIL_LINE_X + 0.6, PAIR_Y + 0.5)
-    cuts(half, VIA2, TAIL_LINE_X - 0.6, TAIL_Y + 4.4, TAIL_LINE_X + 0.6, TAIL_Y + 5.6)
+    # Sized for the whole 4.4 mA tail, which one half carries at each LO peak.
+    box(half, METAL2, PAIR_X[0], PAIR_Y - 0.7, PAIR_X[1], PAIR_Y + 0.7)
+    box(half, METAL3, TAIL_LINE_X - 1.2, TAIL_Y + 4.4, TAIL_LINE_X + 1.2, PAIR_Y + 0.7)
+    cuts(half, VIA2, TAIL_LINE_X - 1.2, PAIR_Y - 0.7, TAIL_LINE_X + 1.2, PAIR_Y + 0.7)
+
+    # Metal3 over the tail's drain bar up to the lo lines, so that the bar does not carry
+    # three quarters of the tail alone
+    box(half, METAL3, TAIL_X, TAIL_Y + 4.4, AXIS - 1.2, TAIL_Y + 5.6)
+    cuts(half, VIA2, TAIL_X, TAIL_Y + 4.4, AXIS - 1.2, TAIL_Y + 5.6)
 
     # load XR2 over its collectors, 2 mA on a Metal2 plate
     load = devices.pcell(library, "rppd", w="8u", l=f"{LOAD_L}u", b=0)
@@ -196,7 +211,7 @@ def draw_lobuf(library):
     box(cell, TOPMETAL1, 0, 0, WIDTH, VSS_TOP)
 
     # tail XM3, 32 fingers with a shorted dummy at each end
-    tail_x = round(AXIS - (32 * FINGER + 0.3) / 2, 3)
+    tail_x = TAIL_X
     cell.add(gdstk.Reference(devices.pcell(library, "nmosHV", w="320u", l="0.45u", ng=32), (tail_x, TAIL_Y)))
     edge = TAIL_Y + TAIL_W
     gate_bar(cell, tail_x, edge, 32)
