@@ -42,14 +42,14 @@ save inp inn outp outn xbuffer.fp xbuffer.tail i(vbuffer)
 save @q.xbuffer.xq3.qnpn13g2[ie] @q.xbuffer.xq4.qnpn13g2[ie]
 
 * Capacitance on the common emitter at the crossing. The devices' own comes from
-* the operating point; the drawn tail wire adds 34 fF in the cell's extraction
-* (21 fF to vss, 8 fF to vgtail, 4 fF to the LO nets), which the op can't see.
+* the operating point; the drawn tail wire adds 38 fF in the cell's extraction
+* (22 fF to vss, 9 fF to vgtail, 7 fF to the LO nets), which the op can't see.
 op
 let itail = @n.xbuffer.xm3.nsg13_hv_nmos[ids]
 let vdsat = @n.xbuffer.xm3.nsg13_hv_nmos[vdss]
 let ctail = @n.xbuffer.xm3.nsg13_hv_nmos[cdd] + @n.xbuffer.xm3.nsg13_hv_nmos[cjd] + @n.xbuffer.xm3.nsg13_hv_nmos[cgdol]
 let cpair = @q.xbuffer.xq3.qnpn13g2[cbe] + @q.xbuffer.xq3.qnpn13g2[cbex] + @q.xbuffer.xq4.qnpn13g2[cbe] + @q.xbuffer.xq4.qnpn13g2[cbex]
-let ce = ctail + cpair + 34f
+let ce = ctail + cpair + 38f
 set itail = "$&itail"
 set vdsat = "$&vdsat"
 set ce = "$&ce"

@@ -20,7 +20,8 @@ XQ4 outp fn tail vss npn13G2 Nx=2
 * 4 mA at 12.5 uA/um, Vgs 0.90 V, Vdsat 0.25 V (nmos_hv.csv L 0.45, 11.63 uA/um at 0.90 V)
 * Kept this narrow on purpose. Its drain (about 150 fF) is most of the capacitance
 * on the tail node, which must follow the LO crossing or the pair runs class C.
-* The slew margin at slow_cold is 1.46 at this width and was 1.25 at 400 um.
+* The slew margin at slow_cold is 1.37 at this width with the drawn tail wire
+* (schematic estimate 1.46), and was 1.25 at 400 um.
 XM3 tail vgtail vss vss sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
 * loads

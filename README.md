@@ -20,11 +20,12 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 | Block | File | Contents |
 |---|---|---|
 | ppf | ip/ppf.spice | Two-stage six-node RC polyphase filter, 250 ohm rppd, each node's capacitance split between the nodes 60 and 120 degrees ahead (2 x 54 fF and 2 x 38.6 fF cap_cmim) |
-| lobuf | ip/lobuf.spice | npn13G2 emitter followers (1 mA) into an npn13G2 limiting pair with a 4 mA tail and 96 ohm loads |
+| lobuf | ip/lobuf.spice, layout/lobuf.py | npn13G2 emitter followers (1 mA) into an npn13G2 limiting pair with a 4 mA tail and 96 ohm loads, drawn as one cell for the core's 45 by 40 um sites |
 | submix | ip/submix.spice | sg13_hv NMOS Gm pair with 33 ohm rppd degeneration and a 3 mA tail, npn13G2 quad |
 | core | ip/core.spice, layout/core.py | The drawn and matched cell: the filter, three sub-mixers, their LO routes, output bus and baseband feed, with three open buffer sites |
-| bias | ip/bias.spice | IREF mirrors, one PMOS feed per gate line, power-down shunts, level shifters held off while VDDD is absent |
-| analog top | ip/ibamix3.spice | The core, three lobuf in its sites and the bias, enables as 1.2 V inputs |
+| bias | ip/bias.spice, layout/bias.py | IREF mirrors, one PMOS feed per gate line, power-down shunts, level shifters held off while VDDD is absent, drawn as one cell |
+| analog top | ip/ibamix3.spice | The core, three lobuf in its sites and the bias, enables as 1.2 V inputs, which every macro bench simulates |
+| macro | ip/ibamix3_macro.spice, layout/ibamix3.py | The drawn macro: the core, three buffers, the bias and the routed sequencer, with its pins, LEF abstract and Verilog black box |
 | seq | rtl/ibamix3_seq.sv | Wake-up sequencer with a clock gate closed in power-down |
 
 ## Ports
@@ -61,7 +62,7 @@ The core (layout/core.py, with layout/ppf.py and layout/submix.py) is 155.4 um b
 | Gm pair | Each device in four units of ten fingers, ABBA over BAAB, with a shorted dummy finger at each row end |
 | Quad | 2 x 2, each emitter pair on a diagonal, both LO bases of a column joined |
 
-KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, a mixer run on it takes a quarter of the time, and it is the pessimistic one: it reads 0.27 dB less gain than the finger-by-finger netlist (mixer bench at typical, 8.0 GHz), all of it from the Gm pairs, whose merged devices match their fingers' operating point to four digits but load the quad emitters differently at 14 to 24 GHz (see the design notes). The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. The buffers and the bias are not drawn yet and are simulated as schematics with estimated wire loads. Density fill is not drawn, and the density rules are not run on the core.
+KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, a mixer run on it takes a quarter of the time, and it is the pessimistic one: it reads 0.27 dB less gain than the finger-by-finger netlist (mixer bench at typical, 8.0 GHz), all of it from the Gm pairs, whose merged devices match their fingers' operating point to four digits but load the quad emitters differently at 14 to 24 GHz (see the design notes). The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. Density fill is not drawn, and the density rules are not run on the core.
 
 ![core layout](doc/core_layout.png)
 
@@ -183,7 +184,7 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the benches at the corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 - ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng bridge).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout, Magic and netgen, which the sign-off command runs for the core's DRC, LVS and extraction.
+- KLayout, Magic and netgen, which the sign-off command runs for the drawn cells' DRC, LVS and extraction. Magic also writes the macro's LEF abstract, and Yosys its Verilog black box.
 - The OpenROAD flow scripts at `$FLOW_HOME` (default /opt/orfs/flow) with their ihp-sg13g2 platform, OpenROAD with OpenSTA (`openroad`, `sta`) and Yosys with its built-in slang front end, for the sequencer's flow.
 - Python 3 with venv. numpy, pytest, gdstk and KLayout's Python module are installed into `.venv` from requirements.txt by the make targets.
 
@@ -197,14 +198,14 @@ The tests of the measurement code:
 
     make test
 
-`make seqtest` runs the sequencer's testbench and reset test, and `make seqnet` routes the sequencer through the OpenROAD flow into build/flow and writes its netlist on the kit's cell netlists for the power-down bench. `make model-band`, `make model-load` and `make model-mismatch` run the model at typical and write its sweeps to build/model, and `make plots` (after `make signoff`) draws the datasheet's plots from that run and the model. `make layout` writes the core's GDS to build/gds/core.gds, and `make extracted` its merged extraction. `make signoff` runs `signoff run` on signoff/core.toml and signoff/ibamix3.toml, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, `make compression` sweeps the baseband level in mixer-bench runs at typical for the whole mixer's output 1 dB compression (about 15 min on two cores), and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. `python3 -m ibamix3.runtimes build/signoff/ibamix3` tables the runs and run times of a sign-off run.
+`make seqtest` runs the sequencer's testbench and reset test, and `make seqnet` routes the sequencer through the OpenROAD flow into build/flow and writes its netlist on the kit's cell netlists for the power-down bench. `make model-band`, `make model-load` and `make model-mismatch` run the model at typical and write its sweeps to build/model, and `make plots` (after `make signoff`) draws the datasheet's plots from that run and the model. `make layout` writes the GDS of the core, the buffer, the bias and the whole macro to build/gds/, `make extracted` the merged extractions of the core, the buffer and the bias, and `make lef` the macro's LEF abstract and Verilog black box to build/lef/. `make signoff` runs `signoff run` on every configuration in signoff/, as CI does, and `bash .ci/run` is the whole CI job. `make crossings` runs the crossing benches into doc/crossings.md, `make compression` sweeps the baseband level in mixer-bench runs at typical for the whole mixer's output 1 dB compression (about 15 min on two cores), and `make tables` remakes the sizing tables in char/ from ngspice sweeps of the kit models. The wakeup bench probes the quads by their names in the extracted core, so it needs `make extracted` and does not run with `--schematic`. `python3 -m ibamix3.runtimes build/signoff/ibamix3` tables the runs and run times of a sign-off run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | One SPICE subcircuit a block, the core and the analog top |
-| layout/ | The gdstk scripts of the core, the kit's devices, the finger merge and the layout plot |
+| ip/ | One SPICE subcircuit a block, the core, the analog top and the drawn macro's netlist |
+| layout/ | The gdstk scripts of the core, the buffer, the bias and the macro, the kit's devices, the finger merge, the layout plot, and the LEF and black-box scripts |
 | rtl/ | The sequencer, its self-checking testbench and its reset test |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints, power grid and timing script |
 | benches/ | ngspice benches and the application circuit |

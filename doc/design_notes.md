@@ -229,7 +229,9 @@ With the tank retuned to 370 pH for the larger core, the third attempt gave 4.66
 
 The buffer is one drawn cell (layout/lobuf.py) that fills each of the core's 45 by 40 um sites, its inputs on Metal5 at the top edge where the filter's phases arrive and its outputs on Metal3 at the bottom edge over the sub-mixer's LO inputs. The followers, their sinks, the pair's two Nx = 2 devices and the load resistors are mirrored about the cell's axis. The 32-finger tail runs across the bottom with a dummy finger at each end, and the two LO outputs run down the axis, crossed once on Metal4 because the left input drives the right output. Its own configuration (signoff/lobuf.toml) holds the crossing time at the quad bases with the drawn cell, 4.48 to 4.65 ps over the corners, and a load resistor drawn at half its width fails its LVS.
 
-LVS refuses the schematic's cparasitic wire estimates as ideal elements, so they left ip/lobuf.spice with the drawing. Every macro bench now simulates the merged extraction, in which the merged MOS devices take their schematic names (layout/parallel.py --schematic), because the buffer bench and the wakeup bench probe the tail and the sinks by name. The buffer bench's slew margin had taken the tail node's capacitance from the devices' operating point plus an estimated 10 fF of wire. The extraction puts 34 fF of wire on that node (21 fF to vss, 8 fF to vgtail, 4 fF to the LO nets), so the bench now adds 34 fF. The margin at slow_cold reads 1.40 against 1.46 on the schematic.
+LVS refuses the schematic's cparasitic wire estimates as ideal elements, so they left ip/lobuf.spice with the drawing. Every macro bench now simulates the merged extraction, in which the merged MOS devices take their schematic names (layout/parallel.py --schematic), because the buffer bench and the wakeup bench probe the tail and the sinks by name. The buffer bench's slew margin had taken the tail node's capacitance from the devices' operating point plus an estimated 10 fF of wire. The extraction puts 38 fF of wire on that node (22 fF to vss, 9 fF to vgtail, 7 fF to the LO nets), so the bench now adds 38 fF. The margin at slow_cold reads 1.37 against 1.46 on the schematic.
+
+Every current path in the cell was then checked against the kit's ratings ("SG13G2 Process Specification" Rev. 1.2, section 2.15: Metal1 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 to Metal5 2 mA/um, 0.4 mA a via cut) at the largest current its rows allow, with the tail's 4.4 mA taken whole by one half at each LO peak. The first drawing carried a follower sink's 1.1 mA on 0.16 um Metal1 source strips and a 0.38 um Metal1 bar, and a pair half's peak through 6 Via2 cuts and a 1.2 um Metal3 tail line, each over its rating. The sink sources now have Metal2 straps into a 1 um Metal2 bar, the tail line is 2.4 um with 18 cuts at each end, and the tail drain bar has Metal3 over its Metal2. The emitter path from each half to the tail drain, about 4.7 ohm by hand before and 2.4 ohm after (9 ohm a cut, 88 mohm a square), is not in the capacitance-only extraction. Added to each emitter lead of the cell's bench at slow_cold it costs 0.26 ps of crossing time before and 0.13 ps after (4.69 to 4.81 ps against 6 ps), and twice the estimate, the kit's worst via resistance, 0.26 ps.
 
 | Buffer bench, typical | Schematic with estimated wires | Extracted, merged |
 |---|---|---|
