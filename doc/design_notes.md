@@ -233,15 +233,15 @@ LVS refuses the schematic's cparasitic wire estimates as ideal elements, so they
 
 Every current path in the cell was then checked against the kit's ratings ("SG13G2 Process Specification" Rev. 1.2, section 2.15: Metal1 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 to Metal5 2 mA/um, 0.4 mA a via cut) at the largest current its rows allow, with the tail's 4.4 mA taken whole by one half at each LO peak. The first drawing carried a follower sink's 1.1 mA on 0.16 um Metal1 source strips and a 0.38 um Metal1 bar, and a pair half's peak through 6 Via2 cuts and a 1.2 um Metal3 tail line, each over its rating. The sink sources now have Metal2 straps into a 1 um Metal2 bar, the tail line is 2.4 um with 18 cuts at each end, and the tail drain bar has Metal3 over its Metal2. The emitter path from each half to the tail drain, about 4.7 ohm by hand before and 2.4 ohm after (9 ohm a cut, 88 mohm a square), is not in the capacitance-only extraction. Added to each emitter lead of the cell's bench at slow_cold it costs 0.26 ps of crossing time before and 0.13 ps after (4.69 to 4.81 ps against 6 ps), and twice the estimate, the kit's worst via resistance, 0.26 ps.
 
-| Buffer bench, typical | Schematic with estimated wires | Extracted, merged |
+| Buffer bench, typical | Schematic with estimated wires | Extracted, merged (final drawing) |
 |---|---|---|
-| Swing | 0.456 V | 0.460 V |
-| 10 to 90 % edge | 28.2 ps | 29.9 ps |
-| Time within +-0.1 V of the crossing | 4.25 ps | 4.43 ps |
-| Delay | 6.14 ps | 6.78 ps |
+| Swing | 0.456 V | 0.462 V |
+| 10 to 90 % edge | 28.2 ps | 30.4 ps |
+| Time within +-0.1 V of the crossing | 4.25 ps | 4.46 ps |
+| Delay | 6.14 ps | 6.87 ps |
 | Tail headroom | 0.758 V | 0.757 V |
 
-In one mixer run at typical and 8.0 GHz the drawn buffers cost 0.10 dB of gain (5.932 to 5.836 dB), moved the suppression from 62.6 to 61.9 dBc and the power from 74.06 to 74.05 mW, and added 11 % of run time (107 to 119 CPU-seconds a run).
+In one mixer run at typical and 8.0 GHz the first drawing of the buffers cost 0.10 dB of gain (5.932 to 5.836 dB), moved the suppression from 62.6 to 61.9 dBc and the power from 74.06 to 74.05 mW, and added 11 % of run time (107 to 119 CPU-seconds a run).
 
 ## Drawn bias and its follower line
 
