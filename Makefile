@@ -155,7 +155,7 @@ plots: model-band model-mismatch
 	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
 	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
-	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 420 --height 720
+	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 800 --height 610
 
 # behavioural model at typical, outside CI: one model run, then its sweeps
 MODEL := $(BUILD)/model

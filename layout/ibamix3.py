@@ -1,4 +1,4 @@
-"""Macro top: the core with a buffer in each site, the bias, the routed sequencer, their wiring and the pins."""
+"""Macro top: the core with a buffer in each site, the bias and the routed sequencer east of it, their wiring and the pins."""
 
 import argparse
 import pathlib
@@ -13,44 +13,56 @@ from core import METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, box, stack  # noq
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 METAL2 = devices.METAL2
+VIA3, VIA4, TOPVIA1 = devices.VIA3, devices.VIA4, devices.TOPVIA1
 
-# Supply straps, from "SG13G2 Process Specification" Rev. 1.2, section 2.15 (Maximum Current
-# Densities, 11 years at 105 C): TopMetal1 15 mA/um, TopMetal2 16 mA/um, TopVia1 1.4 mA and
-# TopVia2 10 mA a cut, Metal2 to Metal5 2 mA/um. 45 mA needs 3.0 um of TopMetal1 and 2.8 um of
-# TopMetal2, so the straps are drawn at twice that.
-STRAP = 6.0
-# the bias and sequencer feeds carry under 3 mA
-FEED = 1.6
 SIGNAL = 0.5
+FEED = 0.8
 PIN = 3.0
 
-# West channel, from the edge in: pin pads, the output verticals, the bias's vdd feed and the gate
-# lines. The bias sits partly in it, under the gate lines' turns.
-PAD_X = (0.0, 2.0)
-OUTP_X = 5.0
-OUTN_X = 10.0
-VDD_X = 15.0
-GATE_X = {"vgmix": 18.0, "vgfol": 19.5, "vgbuf": 21.0}
+# core low and to the west, so the outputs reach the south edge and the LO the north edge
 CHANNEL = 26.0
-BIAS_X = 22.7
-BIAS_Y = 3.2
-TURN = {"vgmix": 1.0, "vgfol": 2.2, "vgbuf": 3.4}  # gate-line turns over the bias
-CORE_GAP = 5.0
-TOP_MARGIN = 8.0
-EAST_MARGIN = 6.0
+CORE_Y = 5.0
+TOP_MARGIN = 10.0
 
-# Sequencer beside the bias, its ground stripe under the core's vss pad at x = 99.7 to 105.7
-SEQUENCER_X = 120.0
-SEQUENCER_Y = 3.0
-
-# Metal4 tracks over the bias's bottom edge and through the sequencer's empty bottom band. The
-# bias holds no Metal4 there, so they drop straight onto its Metal3 pin strips.
-TRACKS = {"vss": 3.5, "vddd": 5.5, "buf_en": 7.3, "mix_en": 8.8, "vdd": 9.5}
+# West channel. outp leaves the core 53.44 um above outn and must pass outside it, so outn makes
+# up the difference along the south edge under the core.
+OUTP_X = 17.5
+OUTN_X = 22.0
+VGMIX_X = 14.0
+PIN_INSET = 1.5
 
 # LO pins as ground, signal, signal, ground at the north edge, at a 6 um pitch
 LO_PINS = {"vss_lo0": 6.0, "lon": 12.0, "lop": 18.0, "vss_lo1": 24.0}
 # lop leaves the core 4 um higher and turns 6 um further east, so it takes a 5 um meander.
 MEANDER = 5.0
+
+# East column: the bias mirrored, so that its gate-line pins face south and its supply and enable
+# pins face north, under the supply rails and the sequencer. Vertical tracks in the gap between
+# the core and the bias.
+BIAS_GAP = 7.0
+BIAS_Y = 6.5
+GAP_TRACKS = {"iref": 1.5, "vgbuf": 3.0, "vgfol": 4.5}
+TURN = {"vgbuf": 5.3, "vgfol": 4.2, "vgmix": 3.1}
+IREF_Y = 2.3
+SEQUENCER_Y = 114.0
+EAST_MARGIN = 4.75
+# enable and vddd tracks between the bias and the sequencer
+TRACKS = {"mix_en": 108.4, "vddd": 109.6, "buf_en": 110.9}
+
+# Supply landings on the bias's vdd and vss pads, between the pad's bottom edge and the bias's own
+# Via3 and Via4 rows 8.1 um in. The M5 and TopMetal plates are wider than the pad, because the
+# bias keeps Metal4 and Metal5 clear of that band.
+# Sized for the bias's 3 mA from "SG13G2 Process Specification" Rev. 1.2. Each landing holds 64
+# Via3 and 64 Via4 cuts at 0.4 mA and 90 TopVia1 cuts at 1.4 mA, the vdd landing 16 TopVia2 cuts at
+# 10 mA (section 2.15). With the typical values of sections 2.13 and 2.14 (Metal5 88, TopMetal1 18
+# and TopMetal2 11 mohm a square, TopVia1 2.2 and TopVia2 1.1 ohm a cut) the top adds about 0.2 ohm
+# to the bias's ground path and 0.3 ohm to its supply path.
+LANDING = 8.1
+PLATE = 9.0
+# vss plate from the core's TopMetal1 rail under the sites east to the bias's vss landing
+VSS_PLATE = 13.56
+# vdd rail over the sites widened east of the core
+VDD_RAIL = 6.0
 
 
 def load(library, path, top):
@@ -111,13 +123,48 @@ def via(cell, x, y, bottom, top, size=None):
     stack(cell, x - half, y - half, x + half, y + half, bottom, top)
 
 
+def length(points):
+    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+
+
 def edge_pin(cell, name, layer, x0, y0, x1, y1):
+    """A pin rectangle on the boundary, labelled at its centre.
+
+    Magic takes a port from the tile under its label, so every pin rectangle is drawn wider or
+    taller than the wire or stack that feeds it, and nothing else on its layer shares its rows.
+    """
     box(cell, layer, x0, y0, x1, y1)
     devices.label(cell, name, layer, ((x0 + x1) / 2, (y0 + y1) / 2))
 
 
-def length(points):
-    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+def west_pin(cell, name, y, bottom):
+    """A route ending at the west edge climbs to TopMetal1 there, with its pin just below."""
+    half = core.MIN_WIDTH[TOPMETAL1] / 2
+    stack(cell, PIN_INSET - half, y - half, PIN_INSET + half, y + half, bottom, TOPMETAL1)
+    edge_pin(cell, name, TOPMETAL1, 0, y - half - PIN, PIN, y - half)
+
+
+def east_pin(cell, name, width, y, bottom):
+    half = core.MIN_WIDTH[TOPMETAL1] / 2
+    x = width - PIN_INSET
+    stack(cell, x - half, y - half, x + half, y + half, bottom, TOPMETAL1)
+    edge_pin(cell, name, TOPMETAL1, width - PIN, y - half - PIN, width, y - half)
+
+
+def landing(cell, pad, bias_top, top_layer):
+    """Via3 and Via4 rows over a bias supply pad, then plates up to the top layer, for 3 mA."""
+    x0, x1 = pad
+    low = bias_top - LANDING
+    box(cell, METAL4, x0, low, x1, bias_top)
+    # Keep the cut rows 0.22 um clear of the bias's own rows, which end 0.05 um inside its band.
+    rows = (x0 + 0.05, low + 0.27, x1 - 0.05, bias_top - 0.05)
+    devices.cut_array(cell, VIA3, *rows, 0.19, 0.22)
+    devices.cut_array(cell, VIA4, *rows, 0.19, 0.22)
+    middle = (x0 + x1) / 2
+    plate = (middle - PLATE / 2, low, middle + PLATE / 2, bias_top)
+    box(cell, METAL5, *plate)
+    stack(cell, *plate, METAL5, top_layer)
+    return plate
 
 
 def draw_macro(library, build):
@@ -130,14 +177,8 @@ def draw_macro(library, build):
     library.add(top)
     routes = {}
 
-    # bias in the south-west corner, gate-line pins up at its north-west corner
-    bias_ref = gdstk.Reference(bias, (BIAS_X, BIAS_Y))
-    top.add(bias_ref)
-    bias_pins = pins(bias, bias_ref)
-    bias_top = BIAS_Y + bias.bounding_box()[1][1]
-
-    # core over the bias, buffers in its sites
-    core_x, core_y = CHANNEL, bias_top + CORE_GAP
+    # core in the west, buffers in its sites
+    core_x, core_y = CHANNEL, CORE_Y
     top.add(gdstk.Reference(core_cell, (core_x, core_y)))
     core_pins = {name: (layer, (x + core_x, y + core_y), None) for name, (layer, (x, y), _) in pins(core_cell).items()}
     plan = core.floorplan()
@@ -147,165 +188,190 @@ def draw_macro(library, build):
         reference = gdstk.Reference(buffer, (x0, y0))
         top.add(reference)
         buffers.append(pins(buffer, reference))
-    (_, _), (core_w, core_h) = core_cell.bounding_box()
-    width = core_x + core.WIDTH + EAST_MARGIN
+    (_, _), (_, core_h) = core_cell.bounding_box()
+    core_east = core_x + core.WIDTH
     height = core_y + core_h + TOP_MARGIN
 
-    # sequencer east of the bias
+    # bias mirrored top to bottom, east of the core
+    (bias_x0, bias_y0), (bias_x1, bias_y1) = bias.bounding_box()
+    bias_x = core_east + BIAS_GAP - bias_x0
+    bias_ref = gdstk.Reference(bias, (bias_x, BIAS_Y + bias_y1), x_reflection=True)
+    top.add(bias_ref)
+    bias_pins = pins(bias, bias_ref)
+    bias_top = BIAS_Y + bias_y1 - bias_y0
+    width = bias_x + bias_x1 + EAST_MARGIN
+
+    # sequencer over the bias
     (_, _), (seq_w, seq_h) = sequencer.bounding_box()
-    seq_x, seq_y = SEQUENCER_X, SEQUENCER_Y
+    seq_x, seq_y = width - 7.5 - seq_w, SEQUENCER_Y
     seq_ref = gdstk.Reference(sequencer, (seq_x, seq_y))
     top.add(seq_ref)
     seq_pins = pins(sequencer, seq_ref)
     seq_vss, seq_vdd = (seq_pins[net][2] for net in ("VSS", "VDD"))
 
-    # gate lines: up from the bias, west to their verticals, up to the core
-    tail_y = buffers[0]["vgtail"][1][1]
-    fol_y = buffers[0]["vgfol"][1][1]
-    first = sites[0][0]
-    for net, x in GATE_X.items():
+    # buffer gate lines: south out of the bias, west into the gap, up to the east end of the site row
+    tracks = {net: core_east + offset for net, offset in GAP_TRACKS.items()}
+    strips = {"vgbuf": buffers[-1]["vgtail"][1][1], "vgfol": buffers[-1]["vgfol"][1][1]}
+    east_end = sites[-1][2] - 0.1
+    for net in ("vgbuf", "vgfol"):
         _, (px, py), _ = bias_pins[net]
-        turn = bias_top + TURN[net]
-        wire(top, METAL5, SIGNAL, [(px, py), (px, turn)])
+        x, turn, y = tracks[net], TURN[net], strips[net]
+        routes[net] = [(px, py), (px, turn), (x, turn), (x, y), (east_end, y)]
+        wire(top, METAL5, SIGNAL, routes[net][:2])
         via(top, px, turn, METAL4, METAL5)
-        wire(top, METAL4, SIGNAL, [(px, turn), (x, turn)])
+        wire(top, METAL4, SIGNAL, routes[net][1:3])
         via(top, x, turn, METAL3, METAL4)
-        routes[net] = [(px, py), (px, turn), (x, turn)]
-    vgmix_y = core_pins["vgmix"][1][1]
-    ends = {"vgmix": (vgmix_y, METAL5, core_x + 0.5), "vgfol": (fol_y, METAL4, first + 0.1),
-            "vgbuf": (tail_y, METAL4, first + 0.1)}
-    for net, (y, layer, x_end) in ends.items():
-        x = GATE_X[net]
-        wire(top, METAL3, SIGNAL, [(x, bias_top + TURN[net]), (x, y)])
-        via(top, x, y, METAL3, layer)
-        wire(top, layer, SIGNAL, [(x, y), (x_end, y)])
-        routes[net] += [(x, y), (x_end, y)]
+        wire(top, METAL3, SIGNAL, routes[net][2:4])
+        via(top, x, y, METAL3, METAL4)
+        wire(top, METAL4, SIGNAL, routes[net][3:])
 
     # Both buffer gate lines run the cell's width, so each gap joins one buffer to the next.
     for (_, _, left, _), (right, _, _, _) in zip(sites, sites[1:]):
-        for y in (tail_y, fol_y):
+        for y in strips.values():
             wire(top, METAL4, SIGNAL, [(left - 0.1, y), (right + 0.1, y)])
 
+    # mixer-tail line: south out of the bias, west under the core, up the channel into the core's trunk
+    _, (px, py), _ = bias_pins["vgmix"]
+    turn, y = TURN["vgmix"], core_pins["vgmix"][1][1]
+    routes["vgmix"] = [(px, py), (px, turn), (VGMIX_X, turn), (VGMIX_X, y), (core_x + 0.5, y)]
+    wire(top, METAL5, SIGNAL, routes["vgmix"][:2])
+    via(top, px, turn, METAL4, METAL5)
+    wire(top, METAL4, SIGNAL, routes["vgmix"][1:3])
+    via(top, VGMIX_X, turn, METAL3, METAL4)
+    wire(top, METAL3, SIGNAL, routes["vgmix"][2:4])
+    via(top, VGMIX_X, y, METAL3, METAL5)
+    wire(top, METAL5, SIGNAL, routes["vgmix"][3:])
+
+    # iref: west into the gap, down, under the core beside the mixer-tail line, up to its pin
+    _, (px, py), _ = bias_pins["iref"]
+    x = tracks["iref"]
+    pin_y = 12.0
+    routes["iref"] = [(px, py), (x, py), (x, IREF_Y), (PIN_INSET, IREF_Y), (PIN_INSET, pin_y)]
+    wire(top, METAL2, SIGNAL, routes["iref"][:2])
+    via(top, x, py, METAL2, METAL3)
+    wire(top, METAL3, SIGNAL, routes["iref"][1:])
+    west_pin(top, "iref", pin_y, METAL3)
+
     # outputs: west, then down to the south edge
-    # outp leaves the core 53 um higher, so outn runs that much further along the edge.
     outp_y, outn_y = core_pins["outp"][1][1], core_pins["outn"][1][1]
-    foot = (outp_y - outn_y) + (OUTN_X - OUTP_X)
-    routes["outp"] = [(core_x + 0.5, outp_y), (OUTP_X, outp_y), (OUTP_X, 1.0)]
-    routes["outn"] = [(core_x + 0.5, outn_y), (OUTN_X, outn_y), (OUTN_X, 1.0), (OUTN_X + foot, 1.0)]
+    routes["outp"] = [(core_x + 0.5, outp_y), (OUTP_X, outp_y), (OUTP_X, PIN / 2)]
+    routes["outn"] = [(core_x + 0.5, outn_y), (OUTN_X, outn_y), (OUTN_X, 1.0)]
+    foot = length(routes["outp"]) - length(routes["outn"]) + 1.0 - PIN / 2
+    routes["outn"].append((OUTN_X + foot, 1.0))
+    routes["outn"].append((OUTN_X + foot, PIN / 2))
     for net in ("outp", "outn"):
         wire(top, TOPMETAL2, 2.0, routes[net])
         x = routes[net][-1][0]
-        edge_pin(top, net, TOPMETAL2, x - 1.0, 0, x + 1.0, 2.0)
+        edge_pin(top, net, TOPMETAL2, x - PIN / 2, 0, x + PIN / 2, PIN)
 
     # baseband straight out to the west edge
     for net in ("bbp", "bbn"):
         y = core_pins[net][1][1]
-        wire(top, METAL5, SIGNAL, [(core_x + 0.5, y), (PAD_X[1], y)])
-        stack(top, PAD_X[0], y - PIN / 2, PAD_X[1], y + PIN / 2, METAL5, TOPMETAL1)
-        devices.label(top, net, TOPMETAL1, (1.0, y))
+        wire(top, METAL5, SIGNAL, [(core_x + 0.5, y), (PIN_INSET, y)])
+        west_pin(top, net, y, METAL5)
 
     # LO: west out of the core, up to the north edge
     lo_top = height - PIN
+    end = lo_top - 1.0
     lop_y = core_pins["lop"][1][1]
     x = LO_PINS["lop"]
     routes["lop"] = [(core_x + 0.5, lop_y), (x, lop_y), (x, lop_y + 2.0), (x + MEANDER, lop_y + 2.0),
-                     (x + MEANDER, lop_y + 4.0), (x, lop_y + 4.0), (x, lo_top)]
+                     (x + MEANDER, lop_y + 4.0), (x, lop_y + 4.0), (x, end)]
     lon_y = core_pins["lon"][1][1]
-    routes["lon"] = [(core_x + 0.5, lon_y), (LO_PINS["lon"], lon_y), (LO_PINS["lon"], lo_top)]
+    routes["lon"] = [(core_x + 0.5, lon_y), (LO_PINS["lon"], lon_y), (LO_PINS["lon"], end)]
     for net in ("lop", "lon"):
         x = LO_PINS[net]
         wire(top, METAL5, 0.8, routes[net])
-        stack(top, x - PIN / 2, lo_top, x + PIN / 2, height, METAL5, TOPMETAL2)
-        devices.label(top, net, TOPMETAL2, (x, height - 1.0))
+        stack(top, x - 1.0, lo_top - 2.0, x + 1.0, lo_top, METAL5, TOPMETAL2)
+        edge_pin(top, net, TOPMETAL2, x - PIN / 2, lo_top, x + PIN / 2, height)
 
-    # vss: the core's west riser on to the ground pins beside the LO, its bar clear of the lop meander
+    # vss: the core's west riser on to the ground pins beside the LO
     riser = (core_x + 0.5, core_x + 3.5)
-    bar = (lo_top - 3.7, lo_top - 1.7)
+    bar = (lo_top - 5.7, lo_top - 3.7)
     box(top, TOPMETAL1, riser[0], core_y + 1.0, riser[1], bar[1])
     box(top, TOPMETAL1, LO_PINS["vss_lo0"] - 1.5, bar[0], riser[1], bar[1])
     for name in ("vss_lo0", "vss_lo1"):
         x = LO_PINS[name]
-        box(top, TOPMETAL1, x - PIN / 2, bar[0], x + PIN / 2, height)
-        stack(top, x - PIN / 2, lo_top, x + PIN / 2, height, TOPMETAL1, TOPMETAL2)
-        devices.label(top, "vss", TOPMETAL2, (x, height - 1.0))
+        box(top, TOPMETAL1, x - PIN / 2, bar[0], x + PIN / 2, lo_top)
+        stack(top, x - 1.0, lo_top - 2.0, x + 1.0, lo_top, TOPMETAL1, TOPMETAL2)
+        edge_pin(top, "vss", TOPMETAL2, x - PIN / 2, lo_top, x + PIN / 2, height)
 
-    # vss pin on the east edge, on the core's TopMetal1 rail under the sites
-    rail = core_y + plan["vss_rail"][1]
-    edge_pin(top, "vss", TOPMETAL1, core_x + core.WIDTH - 3.5, rail - STRAP, width, rail)
+    # Bias supplies. vss lands on a TopMetal1 plate that joins the core's rail under the sites,
+    # vdd on a TopMetal2 plate up to the core's rail over the sites, both carried to the east edge.
+    pads = {net: (bias_pins[net][2][0], bias_pins[net][2][2]) for net in ("vdd", "vss")}
+    vss_plate = landing(top, pads["vss"], bias_top, TOPMETAL1)
 
-    # vdd: the core's rail over the sites out to the east edge, and down the west channel to the bias
+    # The bias's own Metal5 runs on down the vss pad's column, under the vss plate, so TopVia1 rows
+    # there take the ground current straight up without spreading through the landing's Metal5.
+    x0, x1 = pads["vss"]
+    column = [p.bounding_box() for p in bias_ref.get_polygons(layer=METAL5[0], datatype=0)]
+    column = [b for b in column if abs(b[0][0] - x0) < 0.01 and abs(b[1][0] - x1) < 0.01]
+    bottom = min(b[0][1] for b in column)
+    devices.cut_array(top, TOPVIA1, x0 + 0.1, bottom + 0.1, x1 - 0.1, vss_plate[1] - 0.32, 0.42, 0.42)
+    vdd_plate = landing(top, pads["vdd"], bias_top, TOPMETAL2)
+    rail = core_y + plan["vss_rail"][0]
+    box(top, TOPMETAL1, core_east - 1.0, rail, width, rail + VSS_PLATE)
+    box(top, TOPMETAL1, vss_plate[0], rail, vss_plate[2], vss_plate[3])
+    edge_pin(top, "vss", TOPMETAL1, width - PIN, rail - PIN, width, rail)
     rail = core_y + plan["vdd_rail"][0]
-    edge_pin(top, "vdd", TOPMETAL2, core_x + core.WIDTH - 3.0, rail, width, rail + STRAP)
-    box(top, TOPMETAL2, VDD_X - 1.0, rail, core_x + 1.0, rail + 3.0)
-    via(top, VDD_X, rail + 1.5, TOPMETAL1, TOPMETAL2, 2.0)
-    box(top, TOPMETAL1, VDD_X - 1.0, TRACKS["vdd"] - FEED / 2, VDD_X + 1.0, rail + 2.5)
-    stack(top, VDD_X - 1.0, TRACKS["vdd"] - FEED / 2, VDD_X + 1.0, TRACKS["vdd"] + FEED / 2, METAL4, TOPMETAL1)
-    wire(top, METAL4, FEED, [(VDD_X, TRACKS["vdd"]), (bias_pins["vdd"][1][0], TRACKS["vdd"])])
+    box(top, TOPMETAL2, core_east, rail, width, rail + VDD_RAIL)
+    box(top, TOPMETAL2, vdd_plate[0], vdd_plate[1], vdd_plate[2], rail + VDD_RAIL)
+    edge_pin(top, "vdd", TOPMETAL2, width - PIN, rail - PIN, width, rail)
 
-    # The sequencer's ground stripe goes up to the core's vss pad and down to the vss track. Its
-    # supply stripe goes down to the vddd track, which runs to the bias and the east edge.
-    x0, _, x1, y1 = seq_vss
-    box(top, TOPMETAL1, x0, y1 - 1.0, x1, core_y + 5.0)
-    for (x0, y0, x1, _), net in ((seq_vss, "vss"), (seq_vdd, "vddd")):
-        track = TRACKS[net]
-        box(top, TOPMETAL1, x0, track - FEED / 2, x1, y0 + 1.0)
-        stack(top, x0, track - FEED / 2, x1, track + FEED / 2, METAL4, TOPMETAL1)
-    wire(top, METAL4, FEED, [(bias_pins["vss"][1][0], TRACKS["vss"]), (seq_vss[2], TRACKS["vss"])])
-    wire(top, METAL4, FEED, [(bias_pins["vddd"][1][0], TRACKS["vddd"]), (width - PIN, TRACKS["vddd"])])
-    stack(top, width - PIN, TRACKS["vddd"] - PIN / 2, width, TRACKS["vddd"] + PIN / 2, METAL4, TOPMETAL1)
-    devices.label(top, "vddd", TOPMETAL1, (width - 1.0, TRACKS["vddd"]))
+    # sequencer ground stripe down to the vss landing
+    x0, y0, x1, _ = seq_vss
+    box(top, TOPMETAL1, x0, vss_plate[1], x1, y0 + 1.0)
 
-    # the bias's supply pins onto their tracks, over the pins' whole width
-    for net in ("vdd", "vss", "vddd"):
-        _, _, (x0, _, x1, _) = bias_pins[net]
-        stack(top, x0, TRACKS[net] - FEED / 2, x1, TRACKS[net] + FEED / 2, METAL3, METAL4)
+    # vddd: a track over the bias from its pin to the east edge, the sequencer's supply stripe down to it
+    y = TRACKS["vddd"]
+    _, (px, py), _ = bias_pins["vddd"]
+    wire(top, METAL3, SIGNAL, [(px, py), (px, y)])
+    via(top, px, y, METAL3, METAL4)
+    wire(top, METAL4, FEED, [(px, y), (width - PIN_INSET, y)])
+    x0, y0, x1, _ = seq_vdd
+    box(top, TOPMETAL1, x0, y - FEED / 2, x1, y0 + 1.0)
+    stack(top, x0, y - FEED / 2, x1, y + FEED / 2, METAL4, TOPMETAL1)
+    east_pin(top, "vddd", width, y, METAL4)
 
-    # iref straight west on the bias's own Metal2
-    _, (x, y), _ = bias_pins["iref"]
-    wire(top, METAL2, SIGNAL, [(x, y), (PAD_X[1], y)])
-    stack(top, PAD_X[0], y - PIN / 2, PAD_X[1], y + PIN / 2, METAL2, TOPMETAL1)
-    devices.label(top, "iref", TOPMETAL1, (1.0, y))
-
-    # enables: bias_en straight west at its pin's height, buf_en and mix_en round the east side
-    # and back under the sequencer
+    # enables: down from the sequencer to the bias's pins on its north edge
     left, right = seq_x, seq_x + seq_w
     _, (px, py), _ = seq_pins["bias_en"]
-    routes["bias_en"] = [(px, py), (left - 1.0, py), (bias_pins["bias_en"][1][0], py)]
+    target = bias_pins["bias_en"][1][0]
+    drop = bias_top - 0.5
+    routes["bias_en"] = [(px, py), (left - 1.0, py), (target, py), (target, drop)]
     wire(top, METAL3, SIGNAL, routes["bias_en"][:2])
     via(top, left - 1.0, py, METAL3, METAL4)
-    wire(top, METAL4, SIGNAL, routes["bias_en"][1:])
+    wire(top, METAL4, SIGNAL, routes["bias_en"][1:3])
+    via(top, target, py, METAL3, METAL4)
+    wire(top, METAL3, SIGNAL, routes["bias_en"][2:])
     for net, x in (("buf_en", right + 1.0), ("mix_en", right + 2.5)):
         _, (px, py), _ = seq_pins[net]
-        track = TRACKS[net]
-        routes[net] = [(px, py), (x, py), (x, track), (bias_pins[net][1][0], track)]
+        track, target = TRACKS[net], bias_pins[net][1][0]
+        routes[net] = [(px, py), (x, py), (x, track), (target, track), (target, drop)]
         wire(top, METAL3, SIGNAL, routes[net][:3])
         via(top, x, track, METAL3, METAL4)
-        wire(top, METAL4, SIGNAL, routes[net][2:])
-    for net in ("bias_en", "buf_en", "mix_en"):
-        x, y = routes[net][-1]
-        via(top, x, y, METAL3, METAL4)
+        wire(top, METAL4, SIGNAL, routes[net][2:4])
+        via(top, target, track, METAL3, METAL4)
+        wire(top, METAL3, SIGNAL, routes[net][3:])
 
     # pd up the west side of the sequencer and east over it, clk up and east above that
     pd_y = seq_y + seq_h + 1.2
     _, (px, py), _ = seq_pins["pd"]
     wire(top, METAL3, SIGNAL, [(px, py), (left - 2.5, py), (left - 2.5, pd_y)])
     via(top, left - 2.5, pd_y, METAL3, METAL4)
-    wire(top, METAL4, SIGNAL, [(left - 2.5, pd_y), (width - PIN, pd_y)])
-    stack(top, width - PIN, pd_y - PIN / 2, width, pd_y + PIN / 2, METAL4, TOPMETAL1)
-    devices.label(top, "pd", TOPMETAL1, (width - 1.0, pd_y))
+    wire(top, METAL4, SIGNAL, [(left - 2.5, pd_y), (width - PIN_INSET, pd_y)])
+    east_pin(top, "pd", width, pd_y, METAL4)
     _, (px, py), _ = seq_pins["clk"]
-    clk_y = pd_y + 5.0
+    clk_y = pd_y + 7.0
     wire(top, METAL2, SIGNAL, [(px, py), (px, clk_y)])
     via(top, px, clk_y, METAL2, METAL4)
-    wire(top, METAL4, SIGNAL, [(px, clk_y), (width - PIN, clk_y)])
-    stack(top, width - PIN, clk_y - PIN / 2, width, clk_y + PIN / 2, METAL4, TOPMETAL1)
-    devices.label(top, "clk", TOPMETAL1, (width - 1.0, clk_y))
+    wire(top, METAL4, SIGNAL, [(px, clk_y), (width - PIN_INSET, clk_y)])
+    east_pin(top, "clk", width, clk_y, METAL4)
 
     # ready straight east
     _, (px, py), _ = seq_pins["ready"]
-    wire(top, METAL3, SIGNAL, [(px, py), (width - PIN, py)])
-    stack(top, width - PIN, py - PIN / 2, width, py + PIN / 2, METAL3, TOPMETAL1)
-    devices.label(top, "ready", TOPMETAL1, (width - 1.0, py))
+    wire(top, METAL3, SIGNAL, [(px, py), (width - PIN_INSET, py)])
+    east_pin(top, "ready", width, py, METAL3)
 
     # outline on the kit's prBoundary layer, for the abstract
     box(top, (189, 4), 0, 0, width, height)
@@ -325,7 +391,7 @@ def main(argv=None):
     print(f"ibamix3: {width:.2f} x {height:.2f} um")
     for pair in (("lop", "lon"), ("outp", "outn")):
         print("  ".join(f"{net} {lengths[net]:.2f} um" for net in pair))
-    print("  ".join(f"{net} {lengths[net]:.1f}" for net in ("vgbuf", "vgfol", "vgmix", "bias_en", "buf_en", "mix_en"))
+    print("  ".join(f"{net} {lengths[net]:.1f}" for net in ("vgbuf", "vgfol", "vgmix", "iref", "bias_en", "buf_en", "mix_en"))
           + " um")
 
 
