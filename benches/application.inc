@@ -10,7 +10,7 @@ Kbal Lpri Lsec 0.95
 .ends balun
 
 * Q = 10 tank inductor to VDD, series loss omega L / Q at 24.125 GHz
-.subckt tank out vdd ltank=420p
+.subckt tank out vdd ltank=390p
 Ltank out mid {ltank}
 Rloss mid vdd {2*3.14159265*24.125e9*ltank/10}
 .ends tank

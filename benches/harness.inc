@@ -22,7 +22,7 @@ Rrefpar ref_s iref 1meg
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 
 * macro, tank and next stage
-.param ltank=420p
+.param ltank=390p
 Xdut vdd 0 vddd lop lon bbp bbn outp outn iref bias_en buf_en mix_en ibamix3
 Xtankp outp vdd tank ltank={ltank}
 Xtankn outn vdd tank ltank={ltank}

@@ -27,8 +27,8 @@ Iref ref_s iref 100u
 Rrefpar ref_s iref 1meg
 
 Xdut vdd 0 vddd lop lon bbp bbn outp outn iref pd clk ready ibamix3
-Xtankp outp vdd tank ltank=420p
-Xtankn outn vdd tank ltank=420p
+Xtankp outp vdd tank ltank=390p
+Xtankn outn vdd tank ltank=390p
 Xnextp outp 0 nextstage
 Xnextn outn 0 nextstage
 XCready ready 0 cparasitic c=20f

@@ -31,8 +31,8 @@ Vmixen mix_en 0 {vddd}
 
 * macro, tank and next stage
 Xdut vdd 0 vddd lop lon bbp bbn outp outn iref bias_en buf_en mix_en ibamix3
-Xtankp outp vdd tank ltank=420p
-Xtankn outn vdd tank ltank=420p
+Xtankp outp vdd tank ltank=390p
+Xtankn outn vdd tank ltank=390p
 Xnextp outp 0 nextstage
 Xnextn outn 0 nextstage
 

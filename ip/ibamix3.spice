@@ -15,10 +15,15 @@ Xbuf2 ph240p ph240n lo2p lo2n vgbuf vgfol vdd vss lobuf
 Xbias iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd vss bias
 
 * Gate lines between the cells. In the drawn macro's flat extraction the whole
-* nets hold 147, 64 and 119 fF, of which the cells' own extractions hold all
-* but about 11, 12 and 3 fF, so 50 fF each stays as a pessimistic estimate.
+* nets hold 149, 64 and 136 fF, of which the cells' own extractions hold all
+* but about 12, 11 and 19 fF, so 50 fF each stays as a pessimistic estimate.
 XCWvgbuf vgbuf vss cparasitic c=50f
 XCWvgfol vgfol vss cparasitic c=50f
 XCWvgmix vgmix vss cparasitic c=50f
+
+* Output routes from the core's trunks to the macro's pins, 84.9 um each of
+* TopMetal2: 7.3 and 8.2 fF in the macro's extraction beyond the core's own
+XCWoutp outp vss cparasitic c=7.3f
+XCWoutn outn vss cparasitic c=8.2f
 
 .ends ibamix3

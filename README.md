@@ -46,7 +46,7 @@ bias_en follows PD at once, because the bias mirrors need no clock. After PD is 
 
 ## Application circuit
 
-Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dBm into a lumped balun (3 nH primary, 6 nH secondary, k = 0.95, turns 1:1.41), which raises the LO at the 250 ohm filter. Each output has a tank inductor of 420 pH to VDD with Q = 10 at 24.125 GHz, which resonates with the extracted core's output capacitance and the next stage's input near 24.1 GHz, and the next stage's input model of 25 ohm in series with 50 fF. The baseband source is 50 ohm per side around 1.4 V. IREF comes from its own 100 uA source with 1 Mohm in parallel, from a supply that is neither VDD nor VDDD. CLK and PD come through 50 ohm with 100 ps edges. The shared parts are in benches/application.inc.
+Every bench uses the same application circuit. The LO is a 50 ohm source at 5 dBm into a lumped balun (3 nH primary, 6 nH secondary, k = 0.95, turns 1:1.41), which raises the LO at the 250 ohm filter. Each output has a tank inductor of 390 pH to VDD with Q = 10 at 24.125 GHz, which resonates with the extracted core's output capacitance, the drawn macro's output routes and the next stage's input near 24.1 GHz, and the next stage's input model of 25 ohm in series with 50 fF. The baseband source is 50 ohm per side around 1.4 V. IREF comes from its own 100 uA source with 1 Mohm in parallel, from a supply that is neither VDD nor VDDD. CLK and PD come through 50 ohm with 100 ps edges. The shared parts are in benches/application.inc.
 
 ## The drawn core
 

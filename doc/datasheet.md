@@ -45,14 +45,14 @@ The figures below hold for this circuit, which every bench uses.
 |---|---|
 | LO source | 50 ohm, 5 dBm available (1.12 V peak open-circuit) |
 | LO balun | Coupled inductors, 3 nH primary, 6 nH secondary, k = 0.95 (turns 1:1.41) |
-| Tank | One inductor from each output to VDD, 420 pH with Q = 10 at 24.125 GHz (series loss omega L / Q) |
+| Tank | One inductor from each output to VDD, 390 pH with Q = 10 at 24.125 GHz (series loss omega L / Q) |
 | Next stage's input | 25 ohm in series with 50 fF from each output to VSS |
 | Baseband source | 50 ohm per side around 1.4 V, 100 mV peak differential at 125 MHz |
 | IREF | 100 uA from its own supply (neither VDD nor VDDD), 1 Mohm in parallel |
 | CLK, PD | Driven through 50 ohm with 100 ps edges |
 | VDD, VDDD | 0.1 ohm in series |
 
-The tank resonates with the macro's extracted output capacitance and the next stage's input near 24.1 GHz, so a different next stage needs the tank retuned. The model gives the conversion gain and the suppression at typical and 8.0 GHz as the next stage's input capacitance moves with the tank left at 420 pH (`make model-load`):
+The tank resonates with the macro's extracted output capacitance, its output routes and the next stage's input near 24.1 GHz, so a different next stage needs the tank retuned. The model gives the conversion gain and the suppression at typical and 8.0 GHz as the next stage's input capacitance moves with the tank left at 390 pH (`make model-load`):
 
 | Next stage's capacitance | 25 fF | 37.5 fF | 50 fF | 62.5 fF | 75 fF | 100 fF |
 |---|---|---|---|---|---|---|

@@ -250,3 +250,9 @@ The bias cell (layout/bias.py, 90.9 by 102.3 um) holds the three level shifters 
 A first cut lifted every terminal to a Metal4 channel and ran 25 Metal5 spines down one edge, 91.6 by 183.9 um. In the macro's bias bench with its extraction at typical, the follower line settled to 2 % in 15.82 ns against its 15 ns row, where the schematic settles in 4.09 ns. The line had settled by 26 ns and was then kicked when the mixer line started: the mixer shifter's output (mixa) falls by 2.5 V and the mixer feed by 1.75 V within 2 ns, and through 1.2 to 1.9 fF each on shared spines they pulled pgfol down by 35 mV, so the follower sinks ran 6.8 % high at 35 ns. Deleting only those capacitors from the extraction brought the line to 5.79 ns. The redrawn cell keeps mixa in the channel between the shifters and their drivers, and the coupling from the follower nets to the other lines' nets fell from 22.9 fF to 5.4 fF. With the extracted cell the lines settle in 5.81, 5.48 and 5.99 ns at typical (buffer tails, followers, mixer tails) and 6.78, 6.45 and 7.50 ns at slow_cold. The rest of the gap to the schematic (4.3, 4.1 and 5.2 ns at typical) comes from the extracted level shifters, which raise bufon about 2.5 ns later. The mixer-tail line at slow_cold keeps 0.5 ns to its 8 ns row.
 
 The cell is wider than the 60 um we aimed at, because each shifter with its 10 um keeper, its own VDDD well and its spines is about 30 um wide. LVS refuses the schematic's cparasitic wire estimates, so they left ip/bias.spice with the drawing, as the buffer's did.
+
+## Macro floorplan and the output routes
+
+Every port of the core leaves its left edge, so the drawn macro has a 26 um channel on its west side. The first floorplan put the bias and the sequencer under the core, which made the macro 187 by 418 um and then 187 by 320 um with the compact bias, and sent each output 202.85 um down TopMetal2 past the bias to the south edge. By hand that is about 11 fF and 0.15 nH a side, which the function benches did not see, and a tank model put its cost at 1.3 to 3 dB of gain at the 420 pH tank. The bias's ground also returned its 2.3 mA to the core through 7 to 15 ohm of spine, track and the sequencer's stripe, which would have set every gate line 15 to 33 mV above the tails' sources, 10 to 20 % of tail current, and which a capacitance-only extraction can't show.
+
+The macro is now 284.2 by 216.7 um, with the bias and the sequencer in a column east of the core, the core's bottom 5 um from the south edge and its filter near the north edge. The output routes are 84.94 um each, the LO routes 27.82 um each, and the bias's supplies join the core's rails through TopMetal plates of about 0.19 ohm (vss) and 0.27 ohm (vdd) by hand (section 2.13 and 2.14 sheet and via resistances of "SG13G2 Process Specification" Rev. 1.2), about 0.5 mV at the bias's current. The analog top that the function benches simulate now carries the output routes as 7.3 fF on outp and 8.2 fF on outn, their share of the macro's extraction beyond the core's own. With those loads the 420 pH tank read 4.90 and 4.60 dB at 8.0 and 8.0625 GHz (mixer bench, typical, every cell extracted), against 5.80 and 5.72 dB without them. At 380, 390 and 395 pH the weaker of the two read 5.22, 5.34 and 5.29 dB, so the application circuit's tank is now 390 pH. The routes' series inductance, about 0.06 nH a side by hand, is not simulated, because the extraction is capacitance only.
