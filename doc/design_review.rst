@@ -606,3 +606,134 @@ within +-0.1 V 3.75 to 4.06 ps, about 0.8 dB less third-harmonic efficiency, no 
 operation, no negative conductance near the load's), the mixer window from 2 ns against
 the npn13G2 thermal time constant of about 5 ns, the wake-up window from 60 ns, and the
 power-down bench with CLK running.
+
+Review of the drawn macro
+-------------------------
+
+The buffer, bias and top layouts, their configurations and the floorplan were reviewed
+by one reviewer who saw only the specification, the plan, a description of the change
+and the changed files (the three layout scripts, the LEF and black-box scripts, the
+cells' netlists, the configurations and the new benches). The reviewer rebuilt the
+three layouts from their scripts and measured their shapes, and worked cases by hand,
+in Python (a tank model) and in one ngspice deck of a single kit device, with the kit's
+current-density, sheet and via resistances. No project bench or make target was run in
+the review, and every resistance and inductance figure is a hand estimate, because the
+extraction is capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The output routes were 202.85 um each of TopMetal2, about 11 fF and 0.15 nH a
+       side by hand, and no function bench simulated them: the benches use the analog
+       top, which held no route. A tank model put their cost at 1.3 to 3 dB of gain
+       at the 420 pH tank, and outn's extra capacitance at about 1.2 dB of imbalance
+       between the outputs.
+     - serious
+     - Fixed. The bias and the sequencer moved to a column east of the core, so the
+       output routes are 84.94 um each and the LO routes 27.82 um each. The analog
+       top now carries the routes' share of the macro's extraction (7.3 fF on outp,
+       8.2 fF on outn), which cost 0.9 dB at 420 pH, and the application tank is
+       retuned to 390 pH (5.42 and 5.34 dB at 8.0 and 8.0625 GHz, typical). The
+       routes' inductance, about 0.06 nH a side by hand, stays unsimulated, because
+       the extraction is capacitance only.
+     - every macro bench through ip/ibamix3.spice; design notes, three tank values
+   * - W2
+     - The bias's ground returned about 2.3 mA through 7 to 15 ohm of Metal3 spine,
+       Metal4 track and the sequencer's stripe, lifting the ground against which
+       every gate line is set by 15 to 33 mV above the tails' sources: 10 to 20 %
+       more tail current, invisible to a capacitance-only extraction.
+     - serious
+     - Fixed. The bias's supply path inside the cell is widened (1.9 um pins, 2 um
+       spines, Metal2 straps along the taps), and the top joins its vss and vdd to
+       the core's rails by TopMetal plates of about 0.19 and 0.27 ohm by hand, about
+       0.5 mV at the bias's current.
+     - layout/ibamix3.py and layout/bias.py; design notes (hand estimate, no
+       resistance extraction)
+   * - W3
+     - A follower sink's source current (0.67 mA of its 1 mA) ran on a 0.16 um Metal1
+       strip rated 0.36 mA, and the whole 1 mA on a 0.38 um Metal1 bar, 2.6 mA/um
+       against 1 mA/um.
+     - serious
+     - Fixed. Every current path of the buffer was checked against the kit's
+       ratings at its largest allowed current, the tail's peak taken whole by one
+       half. The sink sources have Metal2 straps into a 1 um Metal2 bar; the tail
+       line, the emitter bars and their cuts were widened as well.
+     - layout/lobuf.py; design notes, table of paths
+   * - W4
+     - The LEF ports of bbp, bbn and iref were the 0.62 um TopVia1 tile, under
+       TopMetal1's minimum width and cut off from the boundary by an obstruction;
+       the LO pins were 1.9 um and set back from the edge, and the outp port was the
+       whole route.
+     - serious
+     - Fixed. Every pin is a 3 x 3 um rectangle on its top metal on the boundary,
+       with no other shape in its rows, and layout/lef.tcl deletes the LEF if a
+       port is not on a top metal, under 2 um either way or off the boundary.
+     - signoff/macro.toml, LEF check; `make lef`
+   * - W5
+     - The top's landing on each of the bias's supply pins had four Via3 cuts, rated
+       1.6 mA, against 2.15 mA.
+     - minor
+     - Fixed with W2: 64 Via3 and 64 Via4 cuts under each landing plate.
+     - layout/ibamix3.py
+   * - W6
+     - The buffer's emitter path to the tail drain, about 4 ohm by hand against r_e
+       of 13 ohm, is not in the extraction and lowers the pair's gm at the crossing.
+     - minor
+     - Measured. Added to each emitter lead of the cell's bench at slow_cold, the
+       path cost 0.26 ps of crossing time on the first drawing and 0.13 ps on the
+       widened one (4.81 ps against the 6 ps row), 0.26 ps at twice the estimate.
+     - design notes; row lobuf_cell_crossing
+   * - W7
+     - The bias's own row is a settled current, which the drawing cannot change, and
+       neither block row would catch its planted fault (LVS does, for the right
+       reason).
+     - minor
+     - None. The drawn bias's dynamic figures, the three lines' settling at every
+       corner, are rows of the macro's bias bench, which simulates the cell's
+       extraction and caught the first drawing's follower-line miss. The block row
+       checks the mirror as drawn.
+     - bias bench ``bias_settling_*`` on the extracted cell
+   * - W8
+     - The analog top's 50 fF gate-line estimates could not be compared with the
+       whole-net figures given, and carry no coupling between the lines.
+     - minor
+     - The top's own share is now printed: 11.7, 11.2 and 19.2 fF (vgbuf, vgfol,
+       vgmix) beyond the cells' extractions, so 50 fF stays as a pessimistic load.
+       The coupling between neighbouring lines, about 3.5 fF by hand, is not
+       modelled; its kick at mix_en decays in about 0.25 ns, before READY.
+     - ip/ibamix3.spice; layout/ibamix3.py's printout
+   * - W9
+     - The buffer bench types in the drawn tail wire's capacitance, which goes stale
+       when the cell changes; the power-down row on the macro ends while its VDD
+       share still decays; the extra CI time of the drawn cells was not given.
+     - minor
+     - The tail wire is 38 fF from the final drawing, named in the bench. The
+       macro's power-down row reads high over 15 to 35 ns (6.4 uA against 4.0 uA
+       over 45 to 65 ns), which is the pessimistic side of its 20 uA limit. The
+       two-core CI times before and after the drawn cells are in the README.
+     - benches/lobuf.sp; signoff/macro.toml; README
+   * - W10
+     - The vss rail under the sites drops about 2 to 3.5 mV between neighbouring
+       sites, a 2 % step in tail current across the three phases.
+     - minor
+     - None. By hand the residue leaves the fundamental suppression near 47 dBc
+       against 35 dBc, and the extraction is capacitance only, so the gradient is
+       not simulated.
+     - hand estimate in this review
+
+Checked and found sound in the same review: the three buffers' identical orientation
+(a gradient across a cell delays all three alike), heating between the sites (about
+0.36 K from a neighbour), the outputs' crossing inside the buffer (0.02 ps), coupling
+from the LO and the outputs into the gate lines and enables (about 20 aF a crossing,
+mirrored between outp and outn), the followers' negative resistance against the 250
+ohm source (about -3.3 kohm at 20 GHz), the top's straps (6 um TopMetal2 and TopMetal1
+rated 90 to 96 mA against about 30 mA), the gate lines' settling, where the devices'
+gates hold about 2 pF against 147 fF of wire, and the LO routes' match (26.82 um each,
+34.2 against 34.4 fF at the time).

@@ -49,6 +49,8 @@ Xbias iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd 0 bias
 XCWvgbuf vgbuf 0 cparasitic c=50f
 XCWvgfol vgfol 0 cparasitic c=50f
 XCWvgmix vgmix 0 cparasitic c=50f
+XCWoutp outp 0 cparasitic c=7.3f
+XCWoutn outn 0 cparasitic c=8.2f
 
 * outputs held at VDD, so the quads' collector currents are the short-circuit currents
 Voutp vdd outp 0

@@ -41,6 +41,8 @@ Xbias iref bias_en buf_en mix_en vgbuf vgfol vgmix vdd vddd 0 bias
 XCWvgbuf vgbuf 0 cparasitic c=50f
 XCWvgfol vgfol 0 cparasitic c=50f
 XCWvgmix vgmix 0 cparasitic c=50f
+XCWoutp outp 0 cparasitic c=7.3f
+XCWoutn outn 0 cparasitic c=8.2f
 
 * outputs held at VDD; sense carries the differential short-circuit current
 Voutp vdd outp dc 0 ac 0

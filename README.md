@@ -66,6 +66,25 @@ KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff r
 
 ![core layout](doc/core_layout.png)
 
+## The drawn macro
+
+The whole macro is drawn by layout/ibamix3.py and measures 284.2 um by 216.7 um. `make layout` writes it to build/gds/ibamix3.gds with the core, the buffer and the bias that it places. The core sits 5 um above the south edge with a 26 um channel on its west side, because every port of the core leaves its left edge. A buffer cell fills each of the core's three sites, all in the same orientation. The bias and the sequencer's routed layout (from the OpenROAD flow's 6_final.gds) stand in a column east of the core, the bias mirrored so that its gate-line pins face the buffer row. The bias's supplies join the core's VSS rail under the sites and its VDD rail over them through TopMetal plates of about 0.2 to 0.3 ohm, so the ground against which every gate line is set sits within about 0.5 mV of the tails' sources.
+
+| Pin | Edge | Layer | Position from the south-west corner |
+|---|---|---|---|
+| VSS, LON, LOP, VSS | north, ground-signal-signal-ground at 6 um pitch | TopMetal2 | x = 6, 12, 18, 24 um |
+| OUTP, OUTN | south | TopMetal2 | x = 17.5, 78.9 um |
+| IREF, BBP, BBN | west | TopMetal1 | y = 9.7, 28.7, 42.1 um |
+| VSS, VDDD, VDD, READY, PD, CLK | east | TopMetal1 (VDD TopMetal2) | y = 77.9, 107.3, 120.9, 131.4, 149.0, 156.0 um |
+
+Each pin is a 3 um square on its metal at the boundary. The matched routes are printed by the script each time it runs: LOP and LON 27.82 um each, OUTP and OUTN 84.94 um each of 2 um TopMetal2 (OUTN makes up OUTP's longer way out of the core along the south edge). The gate lines run 105.7 um (vgbuf), 110.1 um (vgfol) and 206.8 um (vgmix, under the core and up the west channel into the core's trunk). The supply straps are 6 um of TopMetal2 (VDD) and TopMetal1 (VSS) at the east edge, rated about 90 mA at the kit's 15 to 16 mA/um ("SG13G2 Process Specification" Rev. 1.2, section 2.15) against the macro's 29.4 mA.
+
+The buffer (layout/lobuf.py, 45 by 40 um) mirrors its followers, their sinks, the pair's two Nx = 2 devices and its two load resistors about its vertical axis, with the 32-finger tail across its bottom between dummy fingers, and every current path sized for its largest allowed current at the kit's ratings. The bias (layout/bias.py, 90.9 by 102.3 um) holds its three level shifters side by side, the nmos mirror with the reference and the copies interdigitated between end dummies, the pmos feeds with each diode between the halves of its output device, and the local diodes, switches and shunts where the gate lines leave. Both are leaf cells of the macro's configuration, so every macro bench simulates their merged extractions at every corner. Each has a configuration of its own with one row on the block alone and a layout fault that its LVS fails: signoff/lobuf.toml (the time within +-0.1 V of the crossing at the quad bases, one load resistor drawn at half its width) and signoff/bias.toml (the buffer-tail line's current, one mirror copy drawn at half its width).
+
+signoff/macro.toml runs KLayout's DRC and LVS of the whole macro with the sequencer's standard cells (its schematic is ip/ibamix3_macro.spice, the blocks and the routed sequencer's cell netlist under the pins' names, because the analog top that the benches simulate takes the enables as ports and carries estimated wire loads), checks the LEF abstract against the layout, and holds the power-down current on the macro's flat extraction at fast_hot with CLK and the LO running, which is where the top's own enables, gate lines and straps are simulated. `make lef` writes the LEF abstract with Magic's `lef write` (layout/lef.tcl, which refuses a port that is not a top-metal rectangle of at least 2 um on the boundary) to build/lef/ibamix3.lef, and a Verilog black box that Yosys writes from that LEF's pins (layout/blackbox.tcl) to build/lef/ibamix3.v. Density fill is not drawn, and the density and antenna rules are not run on the macro.
+
+![macro layout](doc/ibamix3_layout.png)
+
 ## The model
 
 ibamix3/model.py predicts the conversion gain and the fundamental products from block simulations at the same corner, and `python3 -m ibamix3.model_bench` is the `model` bench that makes those simulations, runs the model and compares it with one whole mixer transient. The filter is solved as a linear network at each frequency: the 50 ohm source and the balun, each rppd as its measured two-port, each cap_cmim as its measured admittance, the wiring capacitances read from the extracted core, and each buffer's measured large-signal input admittance at the amplitude that the network gives it. That gives each phase pair's phasor and the opposite-sequence residue. Each buffer moves its phase by its measured crossing delay, and its crossing time gives the commutation efficiency of a tanh edge, x / sinh(x). The quad-emitter capacitance adds to the efficiency at each crossing (eta3 above 1), and the model takes that share from a baseband step in the buffer deck and never caps the sum at 1. Each sub-mixer's Gm is gm / (1 + (gm + gmb + gds) Rs + gds r_e) from its devices' operating point and the degeneration in the netlist. The products, each sub-mixer contributing Gm (2 / n pi) eta_n at n times its switching phase, drive the core's measured 2 x 2 output admittance in parallel with the tank and the next stage.

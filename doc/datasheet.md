@@ -156,6 +156,17 @@ The three sub-mixers cancel the fundamental only as well as their phases, amplit
 
 ## Layout
 
-The drawn core holds the filter and the three sub-mixers in 155.4 um by 201.4 um, with three open sites for the LO buffers. The filter's six sections are identical on a rotating bus, the six LO routes to the buffer sites are of equal length, and the output, baseband and mixer-tail trees are balanced. KLayout's DRC finds no error and LVS matches the core. Density fill and the density rules are not done.
+The macro is 284.2 um by 216.7 um (61,575 um2). The drawn core, which holds the filter and the three sub-mixers in 155.4 um by 201.4 um, sits at the south-west with a 26 um channel on its west side, a buffer cell in each of its three sites, and the bias and the routed sequencer in a column east of it. The filter's six sections are identical on a rotating bus, the six LO routes to the buffer sites are of equal length, the output, baseband and mixer-tail trees are balanced, the three buffers are the same cell in the same orientation, and the bias interdigitates its mirror copies with their reference. KLayout's DRC finds no error and LVS matches the core, the buffer, the bias and the whole macro with its sequencer. Density fill is not drawn, and the density and antenna rules are not run.
+
+| Pin | Edge | Layer | Position from the south-west corner |
+|---|---|---|---|
+| VSS, LON, LOP, VSS | north, ground-signal-signal-ground at 6 um pitch | TopMetal2 | x = 6, 12, 18, 24 um |
+| OUTP, OUTN | south | TopMetal2 | x = 17.5, 78.9 um |
+| IREF, BBP, BBN | west | TopMetal1 | y = 9.7, 28.7, 42.1 um |
+| VSS, VDDD, VDD, READY, PD, CLK | east | TopMetal1 (VDD TopMetal2) | y = 77.9, 107.3, 120.9, 131.4, 149.0, 156.0 um |
+
+Every pin is a 3 um square at the boundary. The LO routes from the pins to the core are 27.82 um each and the output routes 84.94 um each. `make lef` writes the LEF abstract (build/lef/ibamix3.lef) and a Verilog black box (build/lef/ibamix3.v) for the integrator.
+
+![macro layout](ibamix3_layout.png)
 
 ![core layout](core_layout.png)
