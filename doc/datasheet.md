@@ -56,10 +56,10 @@ The tank resonates with the macro's extracted output capacitance, its output rou
 
 | Next stage's capacitance | 25 fF | 37.5 fF | 50 fF | 62.5 fF | 75 fF | 100 fF |
 |---|---|---|---|---|---|---|
-| Conversion gain | 3.90 dB | 6.77 dB | 7.08 dB | 4.22 dB | 1.40 dB | -2.65 dB |
-| Suppression | 61.2 dBc | 63.9 dBc | 64.1 dBc | 61.1 dBc | 58.2 dBc | 53.9 dBc |
+| Conversion gain | 2.81 dB | 5.49 dB | 5.76 dB | 3.06 dB | 0.33 dB | -3.65 dB |
+| Suppression | 61.1 dBc | 63.7 dBc | 63.8 dBc | 61.0 dBc | 58.2 dBc | 54.0 dBc |
 
-Extra wiring at the buffer inputs matters much less to the products. With 30 fF more on every filter output, the gain moves by 0.02 dB and the suppression by 0.26 dB, but the LO at the buffer inputs falls from 531 to 441 mV, under the 450 mV that the buffers are checked with.
+Extra wiring at the buffer inputs matters much less to the products. With 30 fF more on every filter output, the gain moves by 0.02 dB and the suppression by 0.28 dB, but the LO at the buffer inputs falls from 527 to 438 mV, under the 450 mV that the buffers are checked with. These figures come from the model run on the working tree of commit 795288a, with every cell extracted and the 390 pH tank.
 
 ## Power-up and power-down
 
@@ -118,18 +118,18 @@ The LO port is matched by the balun and the filter's 250 ohm sections, not by th
 
 ## Output compression
 
-The whole mixer's output 1 dB compression comes from mixer-bench runs at typical and 8.0 GHz with the baseband swept from 0.1 to 1.6 V peak differential (`make compression` on commit 176f934, extracted core), each read over the same 2 to 18 ns window:
+The whole mixer's output 1 dB compression comes from mixer-bench runs at typical and 8.0 GHz with the baseband swept from 0.1 to 1.6 V peak differential (`make compression` on the working tree of commit 795288a, with the core, the buffers and the bias extracted and the 390 pH tank), each read over the same 2 to 18 ns window:
 
 | Baseband, peak differential | 0.1 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.6 V |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain | 5.93 dB | 5.69 dB | 4.44 dB | 2.03 dB | -0.21 dB | -2.07 dB | -3.64 dB | -6.13 dB |
-| Weaker sideband, power into the next stage's resistors | -18.7 dBm | -12.9 dBm | -8.2 dBm | -7.1 dBm | -6.9 dBm | -6.8 dBm | -6.8 dBm | -6.8 dBm |
+| Conversion gain | 5.42 dB | 5.14 dB | 3.85 dB | 1.48 dB | -0.73 dB | -2.56 dB | -4.09 dB | -6.53 dB |
+| Weaker sideband, power into the next stage's resistors | -19.2 dBm | -13.5 dBm | -8.8 dBm | -7.7 dBm | -7.4 dBm | -7.3 dBm | -7.2 dBm | -7.2 dBm |
 
-The gain is 1 dB down at 0.32 V peak differential, where the weaker sideband delivers -10.1 dBm, and the output then saturates near -6.8 dBm. The Gm pair alone (model) compresses 1.2 dB later, at -8.9 dBm, so the output swing limits first: at the 1 dB point the two sidebands swing each collector by up to about 0.54 V below VDD, against quad bases whose high level sits 0.15 V below VDD, so the quads' base-collector junctions come near forward bias. The bench's 100 mV baseband is 10 dB under the compression point.
+The gain is 1 dB down at 0.31 V peak differential, where the weaker sideband delivers -10.9 dBm, and the output then saturates near -7.2 dBm. The Gm pair alone (model, same tree) compresses 1.3 dB later, at -9.6 dBm, so the output swing limits first: at the 1 dB point the two sidebands swing each collector by about half a volt below VDD, against quad bases whose high level sits 0.15 V below VDD, so the quads' base-collector junctions come near forward bias. The bench's 100 mV baseband is 10 dB under the compression point.
 
 ## Conversion gain and suppression over the LO band
 
-The model gives 6.26 to 6.33 dB of conversion gain and 63.7 dBc of suppression at typical over the whole LO band, 8.00 to 8.0833 GHz (`make model-band`), and the filter's residue stays between -43.7 and -43.9 dB. The transistor points are the mixer bench at 8.0 and 8.0625 GHz over its 16 ns window, and one transient at the band edge, 8.0833 GHz, over a 24 ns window (2 to 26 ns) that is coherent with both the LO and the 125 MHz baseband there. That run gives 5.81 dB and 62.7 dBc on the extracted core (mixer_band bench, typical, run for the plots on commit ff4812b). The model reads about 0.4 dB high on gain at typical.
+The model gives 5.73 to 5.78 dB of conversion gain and 63.8 to 63.9 dBc of suppression at typical over the whole LO band, 8.00 to 8.0833 GHz (`make model-band`), and the filter's residue stays between -43.7 and -43.9 dB. The transistor points are the mixer bench at 8.0 and 8.0625 GHz over its 16 ns window, and one transient at the band edge, 8.0833 GHz, over a 24 ns window (2 to 26 ns) that is coherent with both the LO and the 125 MHz baseband there. That run gives 5.31 dB and 62.2 dBc with the core, the buffers and the bias extracted (mixer_band bench, typical, run for the plots on commit 795288a). The model reads about 0.35 to 0.4 dB high on gain at typical.
 
 ![LO band](band.png)
 

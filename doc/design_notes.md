@@ -256,3 +256,7 @@ The cell is wider than the 60 um we aimed at, because each shifter with its 10 u
 Every port of the core leaves its left edge, so the drawn macro has a 26 um channel on its west side. The first floorplan put the bias and the sequencer under the core, which made the macro 187 by 418 um and then 187 by 320 um with the compact bias, and sent each output 202.85 um down TopMetal2 past the bias to the south edge. By hand that is about 11 fF and 0.15 nH a side, which the function benches did not see, and a tank model put its cost at 1.3 to 3 dB of gain at the 420 pH tank. The bias's ground also returned its 2.3 mA to the core through 7 to 15 ohm of spine, track and the sequencer's stripe, which would have set every gate line 15 to 33 mV above the tails' sources, 10 to 20 % of tail current, and which a capacitance-only extraction can't show.
 
 The macro is now 284.2 by 216.7 um, with the bias and the sequencer in a column east of the core, the core's bottom 5 um from the south edge and its filter near the north edge. The output routes are 84.94 um each, the LO routes 27.82 um each, and the bias's supplies join the core's rails through TopMetal plates of about 0.19 ohm (vss) and 0.27 ohm (vdd) by hand (section 2.13 and 2.14 sheet and via resistances of "SG13G2 Process Specification" Rev. 1.2), about 0.5 mV at the bias's current. The analog top that the function benches simulate now carries the output routes as 7.3 fF on outp and 8.2 fF on outn, their share of the macro's extraction beyond the core's own. With those loads the 420 pH tank read 4.90 and 4.60 dB at 8.0 and 8.0625 GHz (mixer bench, typical, every cell extracted), against 5.80 and 5.72 dB without them. At 380, 390 and 395 pH the weaker of the two read 5.22, 5.34 and 5.29 dB, so the application circuit's tank is now 390 pH. The routes' series inductance, about 0.06 nH a side by hand, is not simulated, because the extraction is capacitance only.
+
+## Mixer-tail line slow at the slow-hot crossing with the drawn bias
+
+`make crossings` on the drawn cells (working tree of commit 795288a) found the mixer-tail line within 2 % only 9.83 ns after mix_en at ss, 105 C, VDD 2.25 V and VDDD 1.08 V, against its 8 ns row, where the bias schematic had read 7.99 ns. The drawn level shifters are slower than the schematic's, by about 2.5 ns on bufon at typical, and at that crossing the 1.08 V enable against the VDD latch is weakest while the hot, slow mirrors leave the least slack. CI holds the row at the three corners (6.04 to 7.54 ns), so the crossing stands in the pending list. A faster shifter, or a boost on the mixer feed for the first cycle after mix_en, would buy the time; either changes the drawn bias. The other crossings met the row (6.03 to 6.79 ns).
