@@ -104,7 +104,7 @@ test: venv
 
 # main job: the whole macro woken by its sequencer at typical
 wakeup: seq layout extracted venv
-	@echo "wakeup: one transient of the whole macro at typical, 2.5 V, about 7 min of one core"
+	@echo "wakeup: one transient of the whole macro at typical, 2.5 V, about 6 min of one core"
 	$(SIGNOFF) sim signoff/ibamix3.toml wakeup --corner typical --samples 0 --at vdd=2.5
 
 # every configuration: the drawn cells' own, then the macro's
@@ -144,16 +144,16 @@ plots: model-band model-mismatch
 	$(SIGNOFF) sim signoff/ibamix3.toml mixer_band --corner typical --samples 0 \
 	  --at flo=8.083333333333e9 --at tstop=26e-9 --out build/signoff/plots.band
 	$(PYTHON) -m ibamix3.plots spectrum $(RUN)/mixer/typical_flo_8000000000.0/window.txt --output doc/mixer_spectrum.png \
-	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted core, 2 to 18 ns window"
+	  --title "mixer bench, typical, f_LO 8.0 GHz, f_BB 125 MHz, extracted cells, 2 to 18 ns window"
 	$(PYTHON) -m ibamix3.plots wakeup $(RUN)/wakeup/typical/wake.txt --output doc/wakeup.png \
-	  --title "wakeup bench, typical, extracted core: PD released at 15.6 ns"
+	  --title "wakeup bench, typical, extracted cells: PD released at 15.6 ns"
 	$(PYTHON) -m ibamix3.plots band $(MODEL)/band.csv --output doc/band.png \
 	  --window $(RUN)/mixer/typical_flo_8000000000.0/window.txt:2e-9:18e-9 \
 	  --window $(RUN)/mixer/typical_flo_8062500000.0/window.txt:2e-9:18e-9 \
 	  --window $(BAND_RUN)/window.txt:2e-9:26e-9 \
-	  --title "typical: model (line) and mixer bench on the extracted core (points)"
+	  --title "typical: model (line) and mixer bench on the extracted cells (points)"
 	$(PYTHON) -m ibamix3.plots mismatch $(MODEL)/mismatch.csv $(RUN)/values.csv --output doc/mismatch.png \
-	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted core"
+	  --title "typical, 8.0 GHz: model draws and mixer bench samples on the extracted cells"
 	$(PYTHON) layout/plot.py $(BUILD)/gds/core.gds --output doc/core_layout.png
 	$(PYTHON) layout/plot.py $(BUILD)/gds/ibamix3.gds --output doc/ibamix3_layout.png --width 800 --height 610
 

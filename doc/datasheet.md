@@ -63,58 +63,59 @@ Extra wiring at the buffer inputs matters much less to the products. With 30 fF 
 
 ## Power-up and power-down
 
-PD is the sequencer's only reset. It must be held high from power-up until VDD and VDDD are both valid, and a PD pulse must last at least 1 ns. With VDD up and VDDD still at 0 V, every enable and gate line comes up inactive, and the macro draws under 7 uA at the corners and under 8 uA at the crossings.
+PD is the sequencer's only reset. It must be held high from power-up until VDD and VDDD are both valid, and a PD pulse must last at least 1 ns. With VDD up and VDDD still at 0 V, every enable and gate line comes up inactive, and the macro draws under 7 uA at the corners and under 11 uA at the crossings.
 
 While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. bias_en follows PD at once, because the mirrors need no clock. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises buf_en on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after the release, and every tail and follower current is within 2 % of its final value before it does. Asserting PD clears every enable and READY at once.
 
-The plot is the wakeup bench at typical (extracted core, schematic buffers and bias, the CI run that the README names). The supplies ramp up with PD high, PD is released at 15.6 ns, 0.5 ns after a CLK edge, the bias comes on with the release, the buffer tails and follower sinks come on near 40 ns (buf_en at 37 ns) and the mixer tails near 50 ns (mix_en at 47 ns), each shown as its mean over one LO period against its final value, and READY rises at 57.15 ns, 41.55 ns after the release.
+The plot is the wakeup bench at typical (extracted cells, the CI run that the README names). The supplies ramp up with PD high, PD is released at 15.6 ns, 0.5 ns after a CLK edge, the bias comes on with the release, the buffer tails and follower sinks come on near 40 ns (buf_en at 37 ns) and the mixer tails near 50 ns (mix_en at 47 ns), each shown as its mean over one LO period against its final value, and READY rises at 57.15 ns, 41.55 ns after the release.
 
 ![wake-up](wakeup.png)
 
 ## Electrical characteristics
 
-Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the application circuit above, f_LO = 8.0 GHz and f_BB = 125 MHz unless stated. The three corners are typical (tt, 2.5 V, 1.2 V, 27 C), slow_cold (ss, 2.25 V, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 2.75 V, 1.32 V, 105 C, bcs). Minimum and maximum are over the three corners, and typical is the typical corner. The last column widens them to the five crossings of `make crossings` as well (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V, ss at 105 C with VDD 2.25 V), and names the crossing that sets each end. "Extracted" means that the drawn core (filter and sub-mixers) is simulated from its extraction with wiring capacitance, while the buffers and the bias are schematics with estimated wire loads. Figures marked "model" come from ibamix3/model.py with parameters from block simulations at the same corner. A mismatch row's minimum and maximum are over its 20 samples at typical.
+Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the application circuit above, f_LO = 8.0 GHz and f_BB = 125 MHz unless stated. The three corners are typical (tt, 2.5 V, 1.2 V, 27 C), slow_cold (ss, 2.25 V, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 2.75 V, 1.32 V, 105 C, bcs). Minimum and maximum are over the three corners, and typical is the typical corner. The last column widens them to the five crossings of `make crossings` as well (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V, ss at 105 C with VDD 2.25 V), and names the crossing that sets each end. "Extracted" means that the three drawn cells (the core with the filter and the sub-mixers, the LO buffer, the bias) are simulated from their extractions with wiring capacitance, with the analog top's estimated gate lines and output routes between them; "extracted core" marks the core's own configuration, which places schematic buffers in its sites. Figures marked "model" come from ibamix3/model.py with parameters from block simulations at the same corner. A mismatch row's minimum and maximum are over its 20 samples at typical.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Min to max with the crossings |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 5.45 | 5.93 | 5.93 | dB | extracted, mixer | 3.47 (ss, 105 C, 2.25 V) to 6.27 (ss, -40 C, 2.75 V) |
-| Conversion gain, 20 mismatch samples | typical | 5.60 | | 6.12 | dB | extracted, mixer | |
-| Conversion gain after wake-up by the sequencer | 60 to 76 ns after power-up | 5.45 | 5.83 | 5.83 | dB | extracted, wakeup | to 6.17 (ss, -40 C, 2.75 V) |
-| Conversion gain | f_LO 8.0 GHz | 6.01 | 6.32 | 6.32 | dB | model | |
-| Model against transistors on conversion gain | f_LO 8.0 GHz | 0.28 | 0.39 | 0.43 | dB | model, model bench | |
-| Fundamental suppression | f_LO 8.0 and 8.0625 GHz | 62.6 | 62.6 | 81.7 | dBc | extracted, mixer | 60.6 (ss, 105 C, 2.25 V) to 81.7 |
-| Fundamental suppression, 20 mismatch samples | typical | 50.2 | | 66.5 | dBc | extracted, mixer | |
-| Fundamental suppression | f_LO 8.0 GHz | 63.7 | 63.7 | 73.5 | dBc | model | |
-| Carrier at 3 f_LO below the weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 55.7 | 55.7 | 56.5 | dBc | extracted, mixer | |
-| Carrier at 3 f_LO, 20 mismatch samples | typical | 17.6 | | 35.7 | dBc | extracted, mixer | |
-| Output 1 dB compression, power into the next stage's 25 ohm resistors | whole mixer, typical | | -10.1 | | dBm | extracted, compression sweep | |
-| Output 1 dB compression of the Gm pair alone, same power | f_LO 8.0 GHz | -9.41 | -8.91 | -8.64 | dBm | model | |
-| Output noise floor, differential, at the weaker wanted sideband | LO running, estimated from .noise | 17.6 | 19.4 | 20.9 | nV/rtHz | model | |
-| Output noise floor, power into the next stage's 25 ohm resistors | as above | -156.7 | -155.9 | -155.3 | dBm/Hz | model | |
-| Active power, both supplies | f_LO 8.0 GHz | 61.5 | 74.1 | 87.2 | mW | extracted, mixer | 61.5 to 87.2 |
-| Active power, 20 mismatch samples | typical | 71.8 | | 77.5 | mW | extracted, mixer | |
-| Power-down current, both supplies | PD high, CLK and LO running, fast_hot | | | 3.65 | uA | extracted, pdcurrent, sequencer routed | |
-| Supply current with VDD up and VDDD at 0 V | enables low | 4.31 | 5.16 | 6.17 | uA | extracted, powerup | 3.93 (ss, -40 C, 2.75 V) to 7.92 (ss, 105 C, 2.25 V) |
-| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | typical | 5.13 | | 5.17 | uA | extracted, powerup | |
+| Conversion gain, weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 4.87 | 5.42 | 5.42 | dB | extracted, mixer | 2.83 (ss, 105 C, 2.25 V) to 5.74 (ss, -40 C, 2.75 V) |
+| Conversion gain, 20 mismatch samples | typical | 5.08 | | 5.69 | dB | extracted, mixer | |
+| Conversion gain after wake-up by the sequencer | 60 to 76 ns after power-up | 5.03 | 5.43 | 5.43 | dB | extracted, wakeup | to 5.74 (ss, -40 C, 2.75 V) |
+| Conversion gain | f_LO 8.0 GHz | 5.43 | 5.76 | 5.76 | dB | model | |
+| Model against transistors on conversion gain | f_LO 8.0 GHz | 0.23 | 0.34 | 0.41 | dB | model, model bench | |
+| Fundamental suppression | f_LO 8.0 and 8.0625 GHz | 62.2 | 62.2 | 84.9 | dBc | extracted, mixer | 60.9 (ss, 105 C, 2.25 V) to 84.9 |
+| Fundamental suppression, 20 mismatch samples | typical | 49.4 | | 67.7 | dBc | extracted, mixer | |
+| Fundamental suppression | f_LO 8.0 GHz | 63.8 | 63.8 | 73.5 | dBc | model | |
+| Carrier at 3 f_LO below the weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 55.6 | 55.6 | 56.5 | dBc | extracted, mixer | |
+| Carrier at 3 f_LO, 20 mismatch samples | typical | 17.7 | | 37.1 | dBc | extracted, mixer | |
+| Output 1 dB compression, power into the next stage's 25 ohm resistors | whole mixer, typical | | -10.9 | | dBm | extracted, compression sweep | |
+| Output 1 dB compression of the Gm pair alone, same power | f_LO 8.0 GHz | -10.2 | -9.57 | -9.29 | dBm | model | |
+| Output noise floor, differential, at the weaker wanted sideband | LO running, estimated from .noise | 16.8 | 18.6 | 19.9 | nV/rtHz | model | |
+| Output noise floor, power into the next stage's 25 ohm resistors | as above | -157.1 | -156.3 | -155.7 | dBm/Hz | model | |
+| Active power, both supplies | f_LO 8.0 GHz | 60.3 | 73.4 | 87.1 | mW | extracted, mixer | 60.3 to 87.1 |
+| Active power, 20 mismatch samples | typical | 71.6 | | 77.6 | mW | extracted, mixer | |
+| Power-down current, both supplies | PD high, CLK and LO running, fast_hot | | | 3.72 | uA | extracted, pdcurrent, sequencer routed | |
+| Power-down current, both supplies, whole drawn macro | as above, 15 to 35 ns after the ramp | | | 6.42 | uA | macro's flat extraction, macro_pd | |
+| Supply current with VDD up and VDDD at 0 V | enables low | 4.86 | 5.55 | 6.58 | uA | extracted, powerup | 4.13 (ss, -40 C, 2.75 V) to 10.97 (ss, 105 C, 2.25 V) |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | typical | 5.52 | | 5.57 | uA | extracted, powerup | |
 | Wake-up time, PD release to currents within 2 % and READY | PD released 0.5 ns after a CLK edge | 41.55 | 41.55 | 41.55 | ns | extracted, wakeup | 41.55 (ss, -40 C, 2.75 V) |
-| Currents within 2 % of their final value after PD release | as above | 36.95 | 36.95 | 38.13 | ns | extracted, wakeup | to 36.67 (ss, -40 C, 2.75 V) |
+| Currents within 2 % of their final value after PD release | as above | 37.70 | 37.73 | 39.39 | ns | extracted, wakeup | to 37.77 (ss, -40 C, 2.75 V) |
 | LO return loss into the balun's 50 ohm port | 8.0 to 8.083 GHz, enables high, small signal | 10.6 | 10.8 | 11.0 | dB | extracted, ports | |
 | LO input impedance at the balun's primary | 8.04 GHz, as above | | 73.9 - j27.6 | | ohm | extracted, ports | |
-| Baseband input capacitance, differential | 125 MHz, enables high | 799 | 815 | 841 | fF | extracted, ports | |
-| Baseband input resistance, differential | 125 MHz, enables high | 74.6 | 78.5 | 81.1 | kohm | extracted, ports | |
-| LO at each buffer input, peak differential | 5 dBm available | 526 | 530 | 538 | mV | extracted, core | |
-| Residual opposite rotation at the buffer inputs | worst of 8.0 to 8.083 GHz | -59.6 | -43.8 | -43.8 | dB | extracted, core | |
-| Residual opposite rotation at the buffer inputs, 20 mismatch samples | typical | -45.7 | | -42.3 | dB | extracted, core | |
-| Skew between the three LO buffers, 20 mismatch samples | typical | 0.014 | | 0.444 | ps | extracted, skew | |
+| Baseband input capacitance, differential | 125 MHz, enables high | 801 | 816 | 841 | fF | extracted, ports | |
+| Baseband input resistance, differential | 125 MHz, enables high | 74.6 | 78.3 | 80.8 | kohm | extracted, ports | |
+| LO at each buffer input, peak differential | 5 dBm available | 526 | 530 | 538 | mV | extracted core, core | |
+| Residual opposite rotation at the buffer inputs | worst of 8.0 to 8.083 GHz | -59.6 | -43.8 | -43.8 | dB | extracted core, core | |
+| Residual opposite rotation at the buffer inputs, 20 mismatch samples | typical | -45.7 | | -42.2 | dB | extracted core, core | |
+| Skew between the three LO buffers, 20 mismatch samples | typical | 0.104 | | 0.536 | ps | extracted, skew | |
 | IREF | sunk, from its own supply | | 100 | | uA | application | |
 
-The active-power row holds the specification's limit of 115 mW, and a row of our own 75 mW, at typical only; at fast_hot the macro takes 87.2 mW, and 82.4 mW at ss, -40 C and 2.75 V. Over the 20 mismatch samples the power spreads from 71.8 to 77.5 mW, because the tails follow the devices' draws. The power-down current holds the sequencer's routed netlist at transistor level on the kit's cell netlists, with its clock gate closed and CLK running at 100 MHz, averaged from 45 to 65 ns after the supplies ramp up, so that a little of the junction charging after the ramp is still in it. The reference current still flows in power-down, from its own supply, and is not counted in it.
+The active-power row holds the specification's limit of 115 mW, and a row of our own 75 mW, at typical only; at fast_hot the macro takes 87.1 mW, and 80.9 mW at ss, -40 C and 2.75 V. Over the 20 mismatch samples the power spreads from 71.6 to 77.6 mW, because the tails follow the devices' draws. The power-down current holds the sequencer's routed netlist at transistor level on the kit's cell netlists, with its clock gate closed and CLK running at 100 MHz, averaged from 45 to 65 ns after the supplies ramp up, so that a little of the junction charging after the ramp is still in it. On the whole drawn macro's flat extraction, averaged from 15 to 35 ns, it reads 6.42 uA, because more of that charging tail falls in the earlier window. The reference current still flows in power-down, from its own supply, and is not counted in it.
 
-The transistor figures come from the CI run (`bash .ci/run` on a clean clone, pinned to two cores) that the README names, the crossing figures from `make crossings` (doc/crossings.md), and the model figures from the model bench of the CI run, each at its own corner with parameters from that corner's block simulations. The noise floor is an estimate: ngspice has no periodic noise analysis, so the model folds the noise of .noise runs with the LO held static (quads steered and quads balanced) over the odd LO harmonics and adds the tank's and the next stage's thermal noise.
+The transistor figures come from the CI run (`bash .ci/run` on a clean clone, pinned to two cores) that the README names, the crossing figures from `make crossings` (doc/crossings.md, working tree of commit 795288a), the ports figures from the ports bench at each corner on commit 486b257, and the model figures from the model bench of the CI run, each at its own corner with parameters from that corner's block simulations. The noise floor is an estimate: ngspice has no periodic noise analysis, so the model folds the noise of .noise runs with the LO held static (quads steered and quads balanced) over the odd LO harmonics and adds the tank's and the next stage's thermal noise.
 
 ## Input ports
 
-The LO port is matched by the balun and the filter's 250 ohm sections, not by the buffers, whose bases hang on the filter at high impedance. With the enables high, the small-signal impedance at the balun's primary is about 74 - j28 ohm over the LO band, a return loss of 10.6 to 11.0 dB against 50 ohm over the three corners (ports bench, `signoff sim` at each corner on commit 176f934, extracted core, AC analysis about the operating point, so the limiting buffers' large-signal input is not in it). No row reads the ports bench, so CI does not run it. The baseband pins see the gates of the three Gm pairs: about 0.82 pF differential, 1.6 pF from each pin to VSS, with a parallel resistance near 78 kohm at 125 MHz, which the 50 ohm source per side drives with a pole near 2 GHz.
+The LO port is matched by the balun and the filter's 250 ohm sections, not by the buffers, whose bases hang on the filter at high impedance. With the enables high, the small-signal impedance at the balun's primary is about 74 - j28 ohm over the LO band, a return loss of 10.6 to 11.0 dB against 50 ohm over the three corners (ports bench, `signoff sim` at each corner on commit 486b257, extracted cells, AC analysis about the operating point, so the limiting buffers' large-signal input is not in it). No row reads the ports bench, so CI does not run it. The baseband pins see the gates of the three Gm pairs: about 0.82 pF differential (0.80 to 0.84 pF over the corners), 1.6 pF from each pin to VSS, with a parallel resistance near 78 kohm at 125 MHz, which the 50 ohm source per side drives with a pole near 2 GHz.
 
 ## Output compression
 
@@ -135,22 +136,22 @@ The model gives 5.73 to 5.78 dB of conversion gain and 63.8 to 63.9 dBc of suppr
 
 ## Output spectrum
 
-The spectrum of the differential output over the mixer bench's coherent 16 ns window at typical and 8.0 GHz (extracted core). The wanted sidebands stand at 24.0 +- 0.125 GHz and the fundamental products at 8.0 +- 0.125 GHz.
+The spectrum of the differential output over the mixer bench's coherent 16 ns window at typical and 8.0 GHz (extracted cells). The wanted sidebands stand at 24.0 +- 0.125 GHz and the fundamental products at 8.0 +- 0.125 GHz.
 
 ![output spectrum](mixer_spectrum.png)
 
 | Spur, below the weaker wanted sideband | typical, 8.0 and 8.0625 GHz | slow_cold | fast_hot | 20 mismatch samples, typical, 8.0 GHz |
 |---|---|---|---|---|
-| 2 f_LO +- f_BB | 69.8, 69.4 dBc | 69.6, 69.4 dBc | 70.9, 69.5 dBc | 34.2 to 59.5 dBc |
-| 4 f_LO +- f_BB | 71.0, 71.1 dBc | 72.0, 73.2 dBc | 69.2, 69.4 dBc | 32.8 to 55.5 dBc |
-| 5 f_LO +- f_BB | 56.3, 56.7 dBc | 61.1, 59.5 dBc | 69.5, 74.2 dBc | 48.4 to 74.2 dBc |
-| 3 f_LO carrier | 55.7, 56.0 dBc | 56.2, 55.8 dBc | 56.2, 56.5 dBc | 17.6 to 35.7 dBc |
+| 2 f_LO +- f_BB | 70.4, 69.8 dBc | 69.6, 69.7 dBc | 71.3, 70.7 dBc | 32.6 to 47.7 dBc |
+| 4 f_LO +- f_BB | 72.0, 71.2 dBc | 73.0, 74.7 dBc | 70.1, 71.2 dBc | 33.1 to 46.4 dBc |
+| 5 f_LO +- f_BB | 56.4, 56.6 dBc | 61.5, 59.8 dBc | 72.2, 75.8 dBc | 46.1 to 62.4 dBc |
+| 3 f_LO carrier | 55.6, 56.5 dBc | 56.5, 56.3 dBc | 55.8, 55.9 dBc | 17.7 to 37.1 dBc |
 
-The spurs come from the mixer bench (extracted core) in the CI run that the electrical table names. Nominally the strongest is the 5 f_LO sideband, where the three sub-mixers' fifth harmonics (0, 600 and 1200 degrees) cancel only as well as the fundamental does, but the tank does not reject it as strongly. Under mismatch the carrier at 3 f_LO is the strongest by far: each sub-mixer's own imbalance (its Gm pair's offset, and its quad's area mismatch acting on the common-mode current) puts a carrier on the third harmonic, where the three add in phase, so the tank and the three-phase sum do nothing against it. It is 17.6 dBc under the weaker sideband in the worst sample against a row of our own of 30 dBc, which is pending (see the design notes). The 2 f_LO and 4 f_LO sidebands, which the three-phase sum cancels nominally, come back to 33 to 34 dBc under mismatch for the same reason.
+The spurs come from the mixer bench (extracted cells) in the CI run that the electrical table names. Nominally the strongest is the 5 f_LO sideband, where the three sub-mixers' fifth harmonics (0, 600 and 1200 degrees) cancel only as well as the fundamental does, but the tank does not reject it as strongly. Under mismatch the carrier at 3 f_LO is the strongest by far: each sub-mixer's own imbalance (its Gm pair's offset, and its quad's area mismatch acting on the common-mode current) puts a carrier on the third harmonic, where the three add in phase, so the tank and the three-phase sum do nothing against it. It is 17.7 dBc under the weaker sideband in the worst sample against a row of our own of 30 dBc, which is pending (see the design notes). The 2 f_LO and 4 f_LO sidebands, which the three-phase sum cancels nominally, come back to about 33 dBc under mismatch for the same reason.
 
 ## Mismatch
 
-The three sub-mixers cancel the fundamental only as well as their phases, amplitudes and Gm match. In 20 fixed-seed mismatch samples at typical on the extracted core, untrimmed, the suppression was 50.2 to 66.5 dBc against the specification's 30 dBc, and the conversion gain moved by 0.5 dB. The model draws the filter's resistors (0.43 % sigma) and capacitors (0.17 and 0.21 %), the buffers' delays (0.14 ps) and the sub-mixers' Gm (0.66 %) from spreads measured in fixed-seed block runs of 20 samples each, and over 2000 draws it gives 46.5 to 90.2 dBc, with 1 % of draws under 50.2 dBc and none under 30 dBc (`make model-mismatch`). The model does not carry the carrier at 3 f_LO.
+The three sub-mixers cancel the fundamental only as well as their phases, amplitudes and Gm match. In 20 fixed-seed mismatch samples at typical with the drawn cells extracted, untrimmed, the suppression was 49.4 to 67.7 dBc against the specification's 30 dBc, and the conversion gain moved by 0.6 dB. The model draws the filter's resistors (0.43 % sigma) and capacitors (0.17 and 0.21 %), the buffers' delays (0.14 ps) and the sub-mixers' Gm (0.66 %) from spreads measured in fixed-seed block runs of 20 samples each, and over 2000 draws it gives 46.3 to 87.8 dBc, with 1 % of draws under 50.0 dBc and none under 30 dBc (`make model-mismatch` on the working tree of commit 795288a). The model does not carry the carrier at 3 f_LO.
 
 ![suppression over mismatch](mismatch.png)
 

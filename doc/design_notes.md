@@ -153,7 +153,7 @@ Each cut was first checked against that run's figures at one corner (typical, 8.
 
 The step does not bind, because the truncation error already holds it near the LO edges. A looser reltol reads 0.9 dB less gain, so the mixer keeps 1e-4. With the window moved, the nominal 3 f_LO feedthrough reads 62.9 dBc instead of 66.2 dBc, which is its numerical floor; under mismatch it lies 25 to 45 dB higher. The shorter power-down and power-up windows catch more of the junction-charging tail after the supply ramp, so both figures read high, with wide margins to their 20 uA rows. The wakeup run now ends at 76.2 ns and takes its final currents and its coherent window from 60 to 76 ns, for the new schedule below, and the degeneration fault is read by the sub-mixer's Gm row, which it fails in seconds on the schematic cell. The model's own fault still reruns the model bench, because its row is the model's. See the README for the times of the whole run.
 
-A second round of cuts followed. The model bench's own transistor run, which the model is compared with, now stops at 10 ns and takes its window from 2 to 10 ns, one baseband period and 64 LO periods, which is coherent at 8.0 GHz, the only LO frequency that the model bench runs. On the mixer bench's own run at typical the 2 to 10 ns window reads 5.9311 dB against 5.9319 dB from 2 to 18 ns. The wakeup, power-down and power-up benches moved to the trapezoidal rule (next section but one). The wakeup run could not be shortened further: its window from 50 to 66 ns read 5.79 dB against 5.94 dB, because READY rises at 57 ns on the bench's time axis.
+A second round of cuts followed. The model bench's own transistor run, which the model is compared with, now stops at 10 ns and takes its window from 2 to 10 ns, one baseband period and 64 LO periods, which is coherent at 8.0 GHz, the only LO frequency that the model bench runs. On the mixer bench's own run at typical the 2 to 10 ns window reads 5.9311 dB against 5.9319 dB from 2 to 18 ns. The wakeup, power-down and power-up benches moved to the trapezoidal rule (next section but one). The wakeup run could not be shortened further: its window from 50 to 66 ns read 5.79 dB against 5.94 dB, because READY rises at 57 ns on the bench's time axis. Pinned to two cores, the CI job on a clean clone of commit 184260a then took 62.5 min and 118.3 CPU-minutes, against 77.4 min before this round.
 
 ## Merged fingers read 0.27 dB less gain
 
@@ -260,3 +260,7 @@ The macro is now 284.2 by 216.7 um, with the bias and the sequencer in a column 
 ## Mixer-tail line slow at the slow-hot crossing with the drawn bias
 
 `make crossings` on the drawn cells (working tree of commit 795288a) found the mixer-tail line within 2 % only 9.83 ns after mix_en at ss, 105 C, VDD 2.25 V and VDDD 1.08 V, against its 8 ns row, where the bias schematic had read 7.99 ns. The drawn level shifters are slower than the schematic's, by about 2.5 ns on bufon at typical, and at that crossing the 1.08 V enable against the VDD latch is weakest while the hot, slow mirrors leave the least slack. CI holds the row at the three corners (6.04 to 7.54 ns), so the crossing stands in the pending list. A faster shifter, or a boost on the mixer feed for the first cycle after mix_en, would buy the time; either changes the drawn bias. The other crossings met the row (6.03 to 6.79 ns).
+
+## IREF-shunt fault refused once the bias was drawn
+
+The planted fault that leaves the IREF power-down shunt off patched only the bias's netlist. Once the bias was drawn, its extraction held the shunt that the patched netlist did not, so the sign-off command refused the extraction as not this cell's, the power-up runs gave no value, and the fault counted as not caught (two-core CI run on commit 7cb7225). The patch now removes the shunt from the netlist and from layout/bias.py alike, and the fault rebuilds and re-extracts the cells before its runs, as the degeneration fault does; at typical the power-up current then reads 221.2 uA against the 20 uA row.
