@@ -99,27 +99,29 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g
 
 ## Results
 
-Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 176f934 with an empty HOME, unless its row names another run. Every bench that holds the core simulates its extracted layout (capacitance only, fingers merged, see above), while the three buffers and the bias are schematics with estimated wire loads, which is why the sign-off command labels those runs "on the schematic". The block benches (ppf, lobuf, submix, bias) simulate their schematics. The model's figures come from the model bench of the same run, with its parameters from block simulations of the extracted core, the buffers and the bias at each corner, and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source. In that run `signoff run` on signoff/ibamix3.toml met 50 of its 51 rows, the carrier row being pending, and failed one of its five faults (see below), and signoff/core.toml ended with SIGNOFF PASS. The same job on the other six cores, on commit 86a39a9, ended green: SIGNOFF OPEN on signoff/ibamix3.toml with every fault caught and only the pending carrier row missed (the same 17.6 dBc), and SIGNOFF PASS on signoff/core.toml.
+Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 486b257 with an empty HOME, unless its row names another run. Every macro bench simulates the merged extractions (capacitance only, fingers merged, see above) of the three drawn cells, the core, the buffer and the bias, which the table calls "extracted cells", with the analog top's estimated gate lines and output routes between them. The block benches simulate the extracted buffer and bias and the schematics of the filter and the sub-mixer. The model's figures come from the model bench of the same run, with its parameters from block simulations with the extracted cells at each corner and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source. In that run `signoff run` on signoff/ibamix3.toml met 50 of its 51 rows, the carrier row being pending, and caught its five faults, and signoff/core.toml, signoff/lobuf.toml, signoff/bias.toml and signoff/macro.toml ended with SIGNOFF PASS.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain after wake-up, weaker sideband | at least -6 dB | 5.83 dB | 5.45 dB | 5.73 dB | extracted core | wakeup |
-| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns (ours 50 ns) | 41.55 ns | 41.55 ns | 41.55 ns | extracted core | wakeup |
-| Currents within 2 %, after PD release | | 36.95 ns | 38.13 ns | 37.21 ns | extracted core | wakeup |
-| READY before the currents settled | 0 | 0 | 0 | 0 | extracted core | wakeup |
-| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 5.93, 5.85 dB | 5.59, 5.45 dB | 5.84, 5.80 dB | extracted core | mixer |
-| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 62.6, 63.0 dBc | 66.6, 64.5 dBc | 75.6, 81.7 dBc | extracted core | mixer |
-| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 50.2 to 66.5 dBc | | | extracted core | mixer, seeds 1 to 20 |
-| Carrier at 3 f_LO, same 20 samples (ours, pending) | at least 30 dBc | 17.6 to 35.7 dBc | | | extracted core | mixer, seeds 1 to 20 |
-| Conversion gain, same 20 samples | | 5.60 to 6.12 dB | | | extracted core | mixer, seeds 1 to 20 |
-| Active power, both supplies | at most 115 mW at typical (ours 75 mW) | 74.1 mW | 61.5 mW | 87.2 mW | extracted core | mixer |
-| Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.65 uA | extracted core, routed sequencer on the kit's cell netlists | pdcurrent |
-| Model against transistors on conversion gain | at most 1.5 dB | 0.39 dB | 0.43 dB | 0.28 dB | model against extracted core | model |
-| Conversion gain, f_LO 8.0 GHz (stretch: at least 0 dB) | | 6.32 dB | 6.01 dB | 6.12 dB | model | model |
-| Output 1 dB compression, into the next stage's 25 ohm resistors (stretch, no limit) | | -8.91 dBm | -9.41 dBm | -8.64 dBm | model, Gm pair only | model |
-| Output 1 dB compression of the whole mixer, same power | | -10.1 dBm | | | extracted core | `make compression`, outside CI |
-| Fundamental suppression, f_LO 8.0 GHz | | 63.7 dBc | 67.1 dBc | 73.5 dBc | model | model |
-| Output noise floor, estimated from .noise | | 19.4 nV/rtHz | 17.6 nV/rtHz | 20.9 nV/rtHz | model | model |
+| Conversion gain after wake-up, weaker sideband | at least -6 dB | 5.43 dB | 5.03 dB | 5.28 dB | extracted cells | wakeup |
+| Wake-up time, PD release to currents within 2 % and READY | at most 100 ns (ours 50 ns) | 41.55 ns | 41.55 ns | 41.55 ns | extracted cells | wakeup |
+| Currents within 2 %, after PD release | | 37.73 ns | 39.39 ns | 37.70 ns | extracted cells | wakeup |
+| READY before the currents settled | 0 | 0 | 0 | 0 | extracted cells | wakeup |
+| Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 5.42, 5.34 dB | 5.02, 4.87 dB | 5.27, 5.31 dB | extracted cells | mixer |
+| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 62.2, 62.5 dBc | 66.6, 64.6 dBc | 78.2, 84.9 dBc | extracted cells | mixer |
+| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.4 to 67.7 dBc | | | extracted cells | mixer, seeds 1 to 20 |
+| Carrier at 3 f_LO, same 20 samples (ours, pending) | at least 30 dBc | 17.7 to 37.1 dBc | | | extracted cells | mixer, seeds 1 to 20 |
+| Conversion gain, same 20 samples | | 5.08 to 5.69 dB | | | extracted cells | mixer, seeds 1 to 20 |
+| Active power, both supplies | at most 115 mW at typical (ours 75 mW) | 73.4 mW | 60.3 mW | 87.1 mW | extracted cells | mixer |
+| Active power, same 20 samples | | 71.6 to 77.6 mW | | | extracted cells | mixer, seeds 1 to 20 |
+| Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.72 uA | extracted cells, routed sequencer on the kit's cell netlists | pdcurrent |
+| Power-down current on the drawn macro's flat extraction (ours) | at most 20 uA at fast_hot | | | 6.42 uA | whole macro extracted, sequencer included | macro_pd (signoff/macro.toml) |
+| Model against transistors on conversion gain | at most 1.5 dB | 0.34 dB | 0.41 dB | 0.23 dB | model against extracted cells | model |
+| Conversion gain, f_LO 8.0 GHz (stretch: at least 0 dB) | | 5.76 dB | 5.43 dB | 5.50 dB | model | model |
+| Output 1 dB compression, into the next stage's 25 ohm resistors (stretch, no limit) | | -9.57 dBm | -10.21 dBm | -9.29 dBm | model, Gm pair only | model |
+| Output 1 dB compression of the whole mixer, same power | | -10.9 dBm | | | extracted cells | `make compression` on the working tree of commit 795288a, outside CI |
+| Fundamental suppression, f_LO 8.0 GHz | | 63.8 dBc | 67.2 dBc | 73.5 dBc | model | model |
+| Output noise floor, estimated from .noise | | 18.6 nV/rtHz | 16.8 nV/rtHz | 19.9 nV/rtHz | model | model |
 | Sequencer testbench and reset test, failed checks | 0 | 0 of 175,327 checks | | | RTL | sequencer |
 | Sequencer outputs unknown after PD from unknown flops | 0 | 0 | | | RTL | sequencer |
 | Route violations after detailed routing | 0 | 0 | | | routed sequencer, 18 cells | flow |
@@ -127,74 +129,81 @@ Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a cle
 | Testbench and reset test on the routed netlist, failed checks and unknown outputs | 0 | 0 of 175,327 and 0 | | | routed sequencer, kit cell models | flow |
 | Flip-flops that no clock reaches | 0 | 0 | | | routed sequencer | flow |
 
-The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 6.17 dB, 41.55 ns and READY after the currents settled (36.67 ns), each held by a row of our own. Our other rows:
+The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 5.74 dB, 41.55 ns and READY after the currents settled (37.77 ns), each held by a row of our own. Our other rows:
 
 | Row | Limit | Least to greatest over the corners (worst) | Netlist |
 |---|---|---|---|
-| Core: rotation at the buffer sites | at most -35 dB | -59.6 to -43.8 dB (typical) | extracted core, buffers in their sites |
-| Core: smallest LO at a buffer input | at least 450 mV | 526 to 538 mV (slow_cold) | extracted core, buffers in their sites |
-| Core: rotation, 20 mismatch samples | at most -35 dB | -45.7 to -42.3 dB | extracted core, buffers in their sites |
+| Core: rotation at the buffer sites | at most -35 dB | -59.6 to -43.8 dB (typical) | extracted core, buffers in their sites (signoff/core.toml) |
+| Core: smallest LO at a buffer input | at least 450 mV | 526 to 538 mV (slow_cold) | extracted core, buffers in their sites (signoff/core.toml) |
+| Core: rotation, 20 mismatch samples | at most -35 dB | -45.7 to -42.2 dB | extracted core, buffers in their sites (signoff/core.toml) |
+| Buffer cell: time within +-0.1 V of the crossing at the quad bases | at most 6 ps | 4.51 to 4.68 ps (slow_cold) | extracted buffer, Magic's finger-by-finger netlist (signoff/lobuf.toml) |
+| Bias cell: buffer-tail line's current, drains at 0.4 V | 9.9 to 12.1 mA | 10.51 to 11.42 mA | extracted bias, Magic's finger-by-finger netlist (signoff/bias.toml) |
 | Filter rotation | at most -38 dB | -60.0 to -43.0 dB (typical) | ppf schematic |
 | Filter phase error | at most 2 degrees | 0.10 to 0.70 (typical) | ppf schematic |
 | Smallest LO at a buffer input | at least 450 mV | 469 to 498 mV (slow_cold) | ppf schematic |
-| Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.014 to 0.444 ps | extracted core |
-| Buffer tail-node slew margin, slow_cold | at least 1.2 | 1.46 | lobuf schematic |
-| Buffer's time within +-0.1 V of the crossing | at most 6 ps | 4.25 to 4.36 ps (slow_cold) | lobuf schematic |
-| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 4.31 to 6.17 uA (fast_hot) | extracted core |
-| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 5.13 to 5.17 uA | extracted core |
-| Mixer-tail line within 2 % after mix_en | at most 8 ns | 5.23 to 6.18 ns (slow_cold) | bias schematic |
-| Wake-up time, every corner | at most 50 ns | 41.55 ns | extracted core |
-| Active power at typical | at most 75 mW | 74.1 mW | extracted core |
-| Carrier at 3 f_LO, 20 mismatch samples (pending) | at least 30 dBc | 17.6 to 35.7 dBc | extracted core |
-| Model's gain at the specification's limit | at least -6 dB | 6.01 to 6.32 dB (slow_cold) | model |
+| Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.104 to 0.536 ps | extracted cells |
+| Buffer tail-node slew margin, slow_cold | at least 1.2 | 1.37 | extracted buffer |
+| Buffer's time within +-0.1 V of the crossing | at most 6 ps | 4.46 to 4.60 ps (slow_cold) | extracted buffer |
+| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 4.86 to 6.58 uA (fast_hot) | extracted cells |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 5.52 to 5.57 uA | extracted cells |
+| Gate lines within 2 % after their enables: buffer tails, followers, mixer tails | at most 15, 15, 8 ns | 5.54 to 6.80, 5.16 to 6.47, 6.00 to 7.54 ns (slow_cold) | extracted bias |
+| Wake-up time, every corner | at most 50 ns | 41.55 ns | extracted cells |
+| Active power at typical | at most 75 mW | 73.4 mW | extracted cells |
+| Carrier at 3 f_LO, 20 mismatch samples (pending) | at least 30 dBc | 17.7 to 37.1 dBc | extracted cells |
+| Model's gain at the specification's limit | at least -6 dB | 5.43 to 5.76 dB (slow_cold) | model |
 
-The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. Each is re-centred on the 4 mA buffers where it holds a current (bias_buffer_tails 9.9 to 12.1 mA, bias_followers 5.4 to 6.6 mA, lobuf_current at most 6.6 mA, bias_supply at most 2.5 mA), and the mixer-tail line must settle within 8 ns of mix_en, because READY follows one cycle later. The mixer bench also prints the spurs, each the weaker wanted sideband over the stronger spur (no limit):
+The lobuf, submix and bias rows are in spec/table.md of the run and were all met at every corner. Each is centred on the 4 mA buffers where it holds a current (bias_buffer_tails 9.9 to 12.1 mA, bias_followers 5.4 to 6.6 mA, lobuf_current at most 6.6 mA, bias_supply at most 2.5 mA), and the mixer-tail line must settle within 8 ns of mix_en, because READY follows one cycle later. The mixer bench also prints the spurs, each the weaker wanted sideband over the stronger spur (no limit):
 
 | Spur | typical, 8.0 and 8.0625 GHz | slow_cold | fast_hot | 20 mismatch samples, typical, 8.0 GHz |
 |---|---|---|---|---|
-| 2 f_LO +- f_BB | 69.8, 69.4 dBc | 69.6, 69.4 dBc | 70.9, 69.5 dBc | 34.2 to 59.5 dBc |
-| 4 f_LO +- f_BB | 71.0, 71.1 dBc | 72.0, 73.2 dBc | 69.2, 69.4 dBc | 32.8 to 55.5 dBc |
-| 5 f_LO +- f_BB | 56.3, 56.7 dBc | 61.1, 59.5 dBc | 69.5, 74.2 dBc | 48.4 to 74.2 dBc |
-| 3 f_LO carrier | 55.7, 56.0 dBc | 56.2, 55.8 dBc | 56.2, 56.5 dBc | 17.6 to 35.7 dBc |
+| 2 f_LO +- f_BB | 70.4, 69.8 dBc | 69.6, 69.7 dBc | 71.3, 70.7 dBc | 32.6 to 47.7 dBc |
+| 4 f_LO +- f_BB | 72.0, 71.2 dBc | 73.0, 74.7 dBc | 70.1, 71.2 dBc | 33.1 to 46.4 dBc |
+| 5 f_LO +- f_BB | 56.4, 56.6 dBc | 61.5, 59.8 dBc | 72.2, 75.8 dBc | 46.1 to 62.4 dBc |
+| 3 f_LO carrier | 55.6, 56.5 dBc | 56.5, 56.3 dBc | 55.8, 55.9 dBc | 17.7 to 37.1 dBc |
 
-Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V, and ss at 105 C with VDD 2.25 V and wcs passives) by `make crossings` on commit 176f934, whose tables are in doc/crossings.md. Two rows were missed there. The sub-mixer's Gm reads 8.37 mS at ss, 105 C and 2.25 V against 8.5 mS, and stands in the pending list, while the mixer there still gives 3.47 dB of gain, the lowest over the corners and crossings. Our 75 mW power row, which holds the typical corner, reads 82.4 mW at ss, -40 C and 2.75 V. The spectrum of the mixer bench's window at typical and 8.0 GHz in the CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the core's layout is in doc/core_layout.png (layout/plot.py); `make plots` makes both afresh.
+Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V, and ss at 105 C with VDD 2.25 V and wcs passives) by `make crossings` on the working tree of commit 795288a, with the drawn cells extracted; the tables are in doc/crossings.md. Three rows were missed there. The sub-mixer's Gm reads 8.37 mS at ss, 105 C and 2.25 V against 8.5 mS, and the mixer-tail line settles in 9.83 ns there against 8 ns; both stand in the pending list. The mixer there still gives 2.83 dB of gain, the lowest over the corners and crossings. Our 75 mW power row, which holds the typical corner, reads 80.9 mW at ss, -40 C and 2.75 V. The spectrum of the mixer bench's window at typical and 8.0 GHz in the CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the layouts are in doc/core_layout.png and doc/ibamix3_layout.png (layout/plot.py); `make plots` makes them afresh.
 
 Planted faults, each a patch under tests/faults/ that the sign-off command applies to a copy, were caught in that run:
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
-| IREF power-down shunt left off (bias cell) | powerup_current | 221 to 225 uA at the three corners |
+| IREF power-down shunt left off, bias netlist and layout alike | powerup_current | 217.9 to 224.9 uA at the three corners |
 | Sub-mixer degeneration at ten times its value, netlist and layout alike | submix_gm | 1.97 to 2.27 mS at the three corners |
-| The same, on the model | model_gain_floor | -6.96, -7.57 and -6.53 dB at typical, slow_cold and fast_hot (transistors -7.19, -7.89 and -6.65 dB; six-core run) |
+| The same, on the model | model_gain_floor | -8.07 to -7.18 dB at the three corners |
 | buf_en and mix_en in swapped order (RTL) | sequencer_bench | 20,673 failed checks |
 | The clock gate's CLK and GATE pins swapped in its synthesised branch | sequencer_gate_bench | 62,790 failed checks on the routed netlist and 4 unclocked flip-flops (the RTL benches still pass) |
 | One filter resistor drawn short (layout) | LVS of the core | no match |
-
-In the two-core run below, the model bench under the degeneration fault stopped at fast_hot: a note that ngspice wrote to stderr landed inside a value that the bench was reading from the same log, so the fault's row had no value there and the sign-off command failed the fault. The bench now reads values from stdout alone (design notes), and the six-core run below, on that commit, caught the fault at all three corners: -6.96, -7.57 and -6.53 dB at typical, slow_cold and fast_hot (transistors -7.19, -7.89 and -6.65 dB).
+| One buffer load resistor drawn at half its width (layout) | LVS of the buffer | XR1 at W = 4 um against 8 um |
+| One bias mirror copy drawn at half its width (layout) | LVS of the bias | XMCOPYFOL at W = 2.5 um against 5 um |
 
 ## Time of the sign-off run
 
-The CI job pinned to two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 176f934, empty HOME) took 77.4 min of wall time and 137.9 CPU-minutes (135.9 user, 2.1 system): 2.2 min to install and build from source, 0.25 min of tests, 66.5 min for the macro's 51 rows and 8.3 min for its five faults, with the core's own run (DRC, LVS, extraction, its rows and its layout fault, 5.4 min of runs) beside them. That is over the 75 min aimed at. Another CI run and the crossing, compression and model sweeps were running on the other six cores at the same time, which this measurement does not separate out. The same job pinned to the other six cores (`taskset -c 2-7 bash .ci/run`, clean clone of commit 86a39a9, empty HOME) took 32.1 min of wall time (0.1 min install, 2.1 min build, 0.3 min tests, 29.7 min sign-off) and ended green; its CPU time was not recorded. The job was not timed on eight cores.
+Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 55.6 min of wall time and 105.7 CPU-minutes on commit 486b257, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.7 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.2 min of tests and 53.6 min of sign-off. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a. During the run of 184260a, layout and simulation runs kept four of the other six cores busy, while during the run of 486b257 the other cores were nearly idle, which is most of why the later run, with more to simulate, took less time. The job was not timed on eight cores.
 
-The runs of the two-core job, from the times of their log files (`python3 -m ibamix3.runtimes`); each run has one core to itself, and a fault's runs follow its own patch and build:
+Each drawn cell was measured on one mixer run at typical and 8.0 GHz before it went into every macro row: 107 CPU-seconds with the schematic buffers and bias, 119 s with the extracted buffer (+11 %) and 121 s with the extracted bias as well (+2 %). The whole macro's own configuration adds one power-down transient on its flat extraction, about 5.5 CPU-minutes.
+
+The runs of the two-core job on commit 486b257, from the times of their log files (`python3 -m ibamix3.runtimes`); each run has one core to itself, and a fault's runs follow its own patch and build:
 
 | Bench | Runs | Minutes, added up | Longest run |
 |---|---|---|---|
-| mixer (6 corner and LO points, 20 mismatch samples) | 26 | 48.0 | 2.8 |
-| wakeup (3 corners, the level-shifter crossing) | 4 | 29.2 | 8.6 |
-| powerup (3 corners, 20 mismatch samples) | 23 | 26.3 | 2.2 |
-| model (3 corners) | 3 | 12.6 | 5.1 |
-| pdcurrent (fast_hot) | 1 | 6.5 | 6.5 |
-| skew (20 mismatch samples) | 20 | 6.0 | 0.4 |
-| flow, sequencer | 2 | 1.6 | 1.5 |
-| ppf, lobuf, submix, bias (3 corners each) | 12 | 1.7 | 0.3 |
-| fault degeneration_model: build, then model at 3 corners | 3 | 13.9 | 6.3 |
-| fault iref_shunt_off: powerup at 3 corners | 3 | 5.2 | 2.1 |
-| fault clock_gate_pins_swapped: flow | 1 | 1.7 | 1.7 |
-| faults degeneration_gm and enable_order_swapped | 4 | 0.8 | 0.3 |
-| core: its rows at 3 corners and 20 mismatch samples, layout fault | 24 | 3.9 | 0.8 |
+| mixer (6 corner and LO points, 20 mismatch samples) | 26 | 35.8 | 2.7 |
+| wakeup (3 corners, the level-shifter crossing) | 4 | 23.4 | 6.8 |
+| powerup (3 corners, 20 mismatch samples) | 23 | 16.8 | 0.9 |
+| skew (20 mismatch samples) | 20 | 7.2 | 0.4 |
+| model (3 corners) | 3 | 6.1 | 2.4 |
+| pdcurrent (fast_hot) | 1 | 2.0 | 2.0 |
+| flow, sequencer | 2 | 1.5 | 1.4 |
+| ppf, lobuf, submix, bias (3 corners each) | 12 | 0.9 | 0.2 |
+| fault degeneration_model: build, then model at 3 corners | 3 | 9.9 | 4.0 |
+| fault iref_shunt_off: build, then powerup at 3 corners | 3 | 3.2 | 1.3 |
+| fault clock_gate_pins_swapped: flow | 1 | 1.2 | 1.2 |
+| faults degeneration_gm and enable_order_swapped | 4 | 0.6 | 0.3 |
+| signoff/core.toml, lobuf.toml, bias.toml: DRC, LVS, extraction, rows, layout faults | | 5.1 | |
+| signoff/macro.toml: DRC, LVS, LEF, extraction, the power-down row | | 8.1 | 6.0 |
 
-The cuts that brought the run here from 97.8 min are in the design notes. The next cuts are the model fault's three model runs, which could take the model's gain from the block decks alone, and the 23 power-up runs.
+The cell configurations' times are the sums of their checks' times in their logs.
+
+The cuts that brought the run from 97.8 min to 62.5 min are in the design notes.
 
 ## Tools
 
@@ -209,7 +218,7 @@ The project needs these tools on the machine:
 
 ## Use
 
-The main job wakes the whole macro from power-down with its sequencer at the typical corner, 2.5 V, and prints the wake-up time and the conversion gain. It builds the sequencer, the core's layout and its extraction first (about 3 min), then runs one transient of about 7 min on one core:
+The main job wakes the whole macro from power-down with its sequencer at the typical corner, 2.5 V, and prints the wake-up time and the conversion gain. It builds the sequencer and its routed layout, the four layouts and the three extractions first (about 2 to 3 min), then runs one transient of about 6 min on one core:
 
     make wakeup
 
