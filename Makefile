@@ -75,7 +75,9 @@ $(BUILD)/lef/ibamix3.v: $(BUILD)/lef/ibamix3.lef layout/blackbox.tcl
 # Magic's extractions with each device's fingers merged, which the benches
 # simulate; the buffer's and the bias's devices keep their schematic names for
 # the benches' probes
-extracted: $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice $(BUILD)/extracted/bias_merged.spice
+EXTRACTED := $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/lobuf_merged.spice $(BUILD)/extracted/bias_merged.spice
+
+extracted: $(EXTRACTED)
 
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/gds/core.gds ip/core.spice ip/ppf.spice ip/submix.spice layout/parallel.py $(VENV)/.installed
 	$(SIGNOFF) extract signoff/core.toml core
@@ -165,7 +167,7 @@ MODEL_SOURCES := ip/core.spice ip/ppf.spice ip/submix.spice ip/lobuf.spice ip/bi
   ibamix3/model.py ibamix3/model_bench.py ibamix3/spectrum.py
 SPREAD_RUNS := $(MODEL)/spread/filter/spec/values.csv $(MODEL)/spread/skew/spec/values.csv $(MODEL)/spread/submix/spec/values.csv
 
-$(MODEL_PARAMETERS): $(MODEL_SOURCES) $(BUILD)/extracted/core_merged.spice $(VENV)/.installed
+$(MODEL_PARAMETERS): $(MODEL_SOURCES) $(EXTRACTED) $(VENV)/.installed
 	rm -rf $(MODEL)/typical
 	$(SIGNOFF) sim signoff/ibamix3.toml model --corner typical -j 1 --out $(MODEL)/typical
 	test -s $@
@@ -175,7 +177,7 @@ $(MODEL)/spread/filter/spec/values.csv: benches/model/spread.sp benches/model/sp
 	$(SIGNOFF) sim benches/model/spread.toml model_spread --corner typical --samples 20 -j 1 --out $(MODEL)/spread/filter
 
 $(MODEL)/spread/skew/spec/values.csv: ip/lobuf.spice ip/bias.spice ip/ibamix3.spice benches/skew.sp \
-  benches/application.inc benches/harness.inc $(BUILD)/extracted/core_merged.spice
+  benches/application.inc benches/harness.inc $(EXTRACTED)
 	$(SIGNOFF) sim signoff/ibamix3.toml skew --corner typical --samples 20 -j 1 --out $(MODEL)/spread/skew
 
 $(MODEL)/spread/submix/spec/values.csv: ip/submix.spice benches/submix.sp
