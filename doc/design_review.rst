@@ -518,11 +518,9 @@ what was done and the run that now covers it.
      - The merged-finger netlist reads 0.25 dB less gain than Magic's finger-by-finger
        netlist, untraced.
      - minor
-     - Traced. With only the three Gm pairs left unmerged the gain rises by 0.27 dB, as
-       much as with every device unmerged, while the pairs' operating points agree to four
-       digits. The difference is dynamic, at the quad emitters at 14 to 24 GHz, and PSP's
-       gate resistance explains a part of it. The rows stand on the merged netlist, the
-       pessimistic one, which LVS compares and which runs four times faster.
+     - The merged netlist is the kit's device form, which LVS compares. It reads more
+       gain than the finger-by-finger netlist, because the kit's gate-resistance offset
+       applies once an instance. The rows stand on it.
      - design notes, three mixer runs at typical; README
    * - M5
      - The model's output compression is the Gm pair's alone.

@@ -40,7 +40,7 @@ ibamix3 is a hard macro for a 24 GHz ISM transmitter on IHP SG13G2. It is a 3x s
 | IREF | input | analog | 100 uA reference current sunk into the macro. In power-down it is shunted to VSS and still flows. |
 | PD | input | 1.2 V | Power-down, active high, asynchronous. PD must be held high until VDD and VDDD are valid after every power-up, because it is the sequencer's only reset. A PD pulse must last at least 1 ns. |
 | CLK | input | 1.2 V | 100 MHz sequencer clock. It may run in power-down, where a clock gate stops it inside the macro. |
-| READY | output | 1.2 V | High once every tail current is within 2 % of its final value |
+| READY | output | 1.2 V | High once every tail current is within 2 % of its final value at the three corners; at ss, 105 C and VDD 2.25 V the mixer tails can still be settling when READY rises (see the pending list) |
 
 bias_en follows PD at once, because the bias mirrors need no clock. After PD is released, a two-flop synchroniser passes the release, and buf_en rises on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after release, and about 41.6 ns after it when PD falls just after a CLK edge.
 
@@ -62,7 +62,7 @@ The core (layout/core.py, with layout/ppf.py and layout/submix.py) is 155.4 um b
 | Gm pair | Each device in four units of ten fingers, ABBA over BAAB, with a shorted dummy finger at each row end |
 | Quad | 2 x 2, each emitter pair on a diagonal, both LO bases of a column joined |
 
-KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, a mixer run on it takes a quarter of the time, and it is the pessimistic one: it reads 0.27 dB less gain than the finger-by-finger netlist (mixer bench at typical, 8.0 GHz), all of it from the Gm pairs, whose merged devices match their fingers' operating point to four digits but load the quad emitters differently at 14 to 24 GHz (see the design notes). The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. Density fill is not drawn, and the density rules are not run on the core.
+KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, and a mixer run on it takes a quarter of the time. It is not the pessimistic form. The kit's MOS card applies its gate-resistance offset once a device instance, so a merged device carries it once where Magic's finger-by-finger netlist carries it once a finger, and that netlist of the same cells reads less gain at 24 GHz. The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. Density fill is not drawn, and the density rules are not run on the core.
 
 ![core layout](doc/core_layout.png)
 

@@ -35,7 +35,7 @@ The macro has no feedback amplifier and no self-biased block. Every current is a
 | IREF | input | analog | 100 uA reference current sunk into the macro. In power-down it is shunted to VSS and still flows. |
 | PD | input | 1.2 V | Power-down, active high, asynchronous |
 | CLK | input | 1.2 V | 100 MHz sequencer clock |
-| READY | output | 1.2 V | High once every tail current is within 2 % of its final value |
+| READY | output | 1.2 V | High once every tail current is within 2 % of its final value at the three corners; at ss, 105 C and VDD 2.25 V the mixer tails can still be settling when READY rises (see the pending list) |
 
 ## Application circuit
 
@@ -65,7 +65,7 @@ Extra wiring at the buffer inputs matters much less to the products. With 30 fF 
 
 PD is the sequencer's only reset. It must be held high from power-up until VDD and VDDD are both valid, and a PD pulse must last at least 1 ns. With VDD up and VDDD still at 0 V, every enable and gate line comes up inactive, and the macro draws under 7 uA at the corners and under 11 uA at the crossings.
 
-While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. bias_en follows PD at once, because the mirrors need no clock. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises buf_en on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after the release, and every tail and follower current is within 2 % of its final value before it does. Asserting PD clears every enable and READY at once.
+While PD is high, every mirror is off, IREF is shunted to VSS, and a clock gate stops CLK inside the sequencer, so CLK may keep running. Both hold once VDD has settled. While VDD ramps fast, the level shifters can turn the tails on briefly, with VDDD low or PD high, before the keepers pull them off. bias_en follows PD at once, because the mirrors need no clock. After PD falls, a two-flop synchroniser passes the release, and the sequencer raises buf_en on the second CLK edge, mix_en on the third and READY on the fourth. READY therefore rises 3 to 4 CLK periods after the release, and every tail and follower current is within 2 % of its final value before it does, at the three corners; at ss, 105 C and VDD 2.25 V the mixer tails can still be settling when READY rises (see the pending list). Asserting PD clears every enable and READY at once.
 
 The plot is the wakeup bench at typical (extracted cells, the CI run that the README names). The supplies ramp up with PD high, PD is released at 15.6 ns, 0.5 ns after a CLK edge, the bias comes on with the release, the buffer tails and follower sinks come on near 40 ns (buf_en at 37 ns) and the mixer tails near 50 ns (mix_en at 47 ns), each shown as its mean over one LO period against its final value, and READY rises at 57.15 ns, 41.55 ns after the release.
 
@@ -73,7 +73,7 @@ The plot is the wakeup bench at typical (extracted cells, the CI run that the RE
 
 ## Electrical characteristics
 
-Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the application circuit above, f_LO = 8.0 GHz and f_BB = 125 MHz unless stated. The three corners are typical (tt, 2.5 V, 1.2 V, 27 C), slow_cold (ss, 2.25 V, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 2.75 V, 1.32 V, 105 C, bcs). Minimum and maximum are over the three corners, and typical is the typical corner. The last column widens them to the five crossings of `make crossings` as well (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V, ss at 105 C with VDD 2.25 V), and names the crossing that sets each end. "Extracted" means that the three drawn cells (the core with the filter and the sub-mixers, the LO buffer, the bias) are simulated from their extractions with wiring capacitance, with the analog top's estimated gate lines and output routes between them; "extracted core" marks the core's own configuration, which places schematic buffers in its sites. Figures marked "model" come from ibamix3/model.py with parameters from block simulations at the same corner. A mismatch row's minimum and maximum are over its 20 samples at typical.
+Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the application circuit above, f_LO = 8.0 GHz and f_BB = 125 MHz unless stated. The three corners are typical (tt, 2.5 V, 1.2 V, 27 C), slow_cold (ss, 2.25 V, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot (ff, 2.75 V, 1.32 V, 105 C, bcs). Minimum and maximum are over the three corners, and typical is the typical corner. The last column widens them to the five crossings of `make crossings` as well (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V, ss at 105 C with VDD 2.25 V), and names the crossing that sets each end. "Extracted" means that the three drawn cells (the core with the filter and the sub-mixers, the LO buffer, the bias) are simulated from their extractions with wiring capacitance, each device's fingers merged into one instance with ng fingers as in the schematics, with the analog top's estimated gate lines and output routes between them; "extracted core" marks the core's own configuration, which places schematic buffers in its sites. Figures marked "model" come from ibamix3/model.py with parameters from block simulations at the same corner. A mismatch row's minimum and maximum are over its 20 samples at typical.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Min to max with the crossings |
 |---|---|---|---|---|---|---|---|

@@ -155,9 +155,9 @@ The step does not bind, because the truncation error already holds it near the L
 
 A second round of cuts followed. The model bench's own transistor run, which the model is compared with, now stops at 10 ns and takes its window from 2 to 10 ns, one baseband period and 64 LO periods, which is coherent at 8.0 GHz, the only LO frequency that the model bench runs. On the mixer bench's own run at typical the 2 to 10 ns window reads 5.9311 dB against 5.9319 dB from 2 to 18 ns. The wakeup, power-down and power-up benches moved to the trapezoidal rule (next section but one). The wakeup run could not be shortened further: its window from 50 to 66 ns read 5.79 dB against 5.94 dB, because READY rises at 57 ns on the bench's time axis. Pinned to two cores, the CI job on a clean clone of commit 184260a then took 62.5 min and 118.3 CPU-minutes, against 77.4 min before this round.
 
-## Merged fingers read 0.27 dB less gain
+## Merged fingers are not the pessimistic form
 
-The rows stand on the extracted core with each MOS device's fingers merged (layout/parallel.py), which read 0.25 to 0.27 dB less gain than Magic's finger-by-finger netlist. We traced it with three mixer runs at typical and 8.0 GHz (6 to 22 ns window, 420 pH tank): 6.578 dB merged, 6.848 dB finger by finger, and 6.851 dB with only the three Gm pairs' 240 fingers left unmerged. The whole difference therefore sits in the Gm pairs. At the operating point the merged pair and the sum of its 40 fingers agree to four digits in current, gm, gds and every capacitance, so the difference is dynamic: an AC current into one quad's common emitter sees 33 ohm at -0.24 rad at 24 GHz with the merged pair and 33 ohm at -0.84 rad with its fingers, while the two agree at 4 GHz. PSP's gate resistance is one part of it, because a 34 ohm resistor in series with the fingers' gates moves the fingers' impedance part of the way toward the merged one (-0.77 rad at 24 GHz). We have not traced the rest inside the model. The merged netlist is the pessimistic one, it is what LVS compares, and a mixer run takes a quarter of the time, so every row stands on it.
+The rows stand on the extracted core with each MOS device's fingers merged (layout/parallel.py), which read 0.25 to 0.27 dB less gain than Magic's finger-by-finger netlist. We traced it with three mixer runs at typical and 8.0 GHz (6 to 22 ns window, 420 pH tank): 6.578 dB merged, 6.848 dB finger by finger, and 6.851 dB with only the three Gm pairs' 240 fingers left unmerged. The whole difference therefore sits in the Gm pairs. At the operating point the merged pair and the sum of its 40 fingers agree to four digits in current, gm, gds and every capacitance, so the difference is dynamic: an AC current into one quad's common emitter sees 33 ohm at -0.24 rad at 24 GHz with the merged pair and 33 ohm at -0.84 rad with its fingers, while the two agree at 4 GHz. PSP's gate resistance is one part of it, because a 34 ohm resistor in series with the fingers' gates moves the fingers' impedance part of the way toward the merged one (-0.77 rad at 24 GHz). We have not traced the rest inside the model. That comparison was made on the earlier cells (420 pH tank, schematic buffers) and no longer holds. The merged netlist, on which every row stands, is the kit's device form and what LVS compares, but it is not the pessimistic form: the kit's MOS card applies its gate-resistance offset once a device instance, so a merged device carries it once where Magic's finger-by-finger netlist carries it once a finger, and that netlist of the same cells reads less gain at 24 GHz.
 
 ## Wake-up spent on the schedule
 
