@@ -178,7 +178,7 @@ Planted faults, each a patch under tests/faults/ that the sign-off command appli
 
 ## Time of the sign-off run
 
-Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 55.6 min of wall time and 105.7 CPU-minutes on commit 486b257, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.7 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.2 min of tests and 53.6 min of sign-off. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a. During the run of 184260a, layout and simulation runs kept four of the other six cores busy, while during the run of 486b257 the other cores were nearly idle, which is most of why the later run, with more to simulate, took less time. The job was not timed on eight cores.
+Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 29.7 min of wall time and 56.0 CPU-minutes (user and system) on commit a89dcd3, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.1 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.1 min of tests and 28.5 min of sign-off. Its circuits, benches and sign-off configurations are those of commit 486b257, on which the same job took 55.6 min and 105.7 CPU-minutes (1.7 min of build, 0.2 min of tests, 53.6 min of sign-off); we have not traced why the later run took about half the time. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a. During the run of 184260a, layout and simulation runs kept four of the other six cores busy, while during the run of 486b257 the other cores were nearly idle, which is most of why the later run, with more to simulate, took less time. The job was not timed on eight cores.
 
 Each drawn cell was measured on one mixer run at typical and 8.0 GHz before it went into every macro row: 107 CPU-seconds with the schematic buffers and bias, 119 s with the extracted buffer (+11 %) and 121 s with the extracted bias as well (+2 %). The whole macro's own configuration adds one power-down transient on its flat extraction, about 5.5 CPU-minutes.
 
