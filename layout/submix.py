@@ -38,6 +38,8 @@ RES_L = 0.75
 TAIL_Y = 2.5
 RES_Y = 17.0
 LOW_Y = round(RES_Y + RES_L + 1.75, 3)
+BAND_TAP_Y = TAIL_Y + 12.87  # clear of the tail's thick oxide and gate bar below, the resistors' pSD above
+BAND_TAP_L = 0.6
 UP_Y = LOW_Y + 12.0
 MID_TAP_Y = UP_Y + 11.0
 BOTTOM_Q = MID_TAP_Y + 5.08
@@ -130,7 +132,7 @@ def draw_submix(library):
     top = gdstk.Cell("submix")
     library.add(top)
 
-    # substrate taps: bottom row, both sides, and a row between the Gm pair and the quad
+    # substrate taps: bottom row, both sides, a row below the resistors and a row between the Gm pair and the quad
     length = f"{WIDTH - 2 * EDGE:.3f}u"
     side = f"{MID_TAP_Y - 0.6 - (EDGE + TAP + 0.6):.3f}u"
     top.add(gdstk.Reference(devices.pcell(library, "ptap1", w=length, l="0.78u"), (EDGE, EDGE)))
@@ -138,7 +140,14 @@ def draw_submix(library):
     for x in (EDGE, WIDTH - EDGE - TAP):
         top.add(gdstk.Reference(devices.pcell(library, "ptap1", w="0.78u", l=side), (x, EDGE + TAP + 0.6)))
         box(top, METAL1, x, EDGE, x + TAP, MID_TAP_Y + TAP)
+    # A row between the tail's gate bar and the resistors, strapped to the side taps, keeps every part of the
+    # Gm pair's active within 20 um of a substrate tie (LU.b); the middle of the lower Gm row is just over
+    # 20 um from the bottom, middle and side taps.
+    inner = f"{WIDTH - 2 * (EDGE + TAP + TAP_GAP):.3f}u"
+    top.add(gdstk.Reference(devices.pcell(library, "ptap1", w=inner, l=f"{BAND_TAP_L}u"),
+                            (EDGE + TAP + TAP_GAP, BAND_TAP_Y)))
     box(top, METAL1, EDGE, EDGE, WIDTH - EDGE, 1.9)
+    box(top, METAL1, EDGE, BAND_TAP_Y, WIDTH - EDGE, BAND_TAP_Y + BAND_TAP_L)
     box(top, METAL1, EDGE, MID_TAP_Y, WIDTH - EDGE, MID_TAP_Y + TAP)
     stack(top, EDGE, EDGE, WIDTH - EDGE, 1.9, METAL1, METAL4)
 

@@ -61,6 +61,7 @@ The core (layout/core.py, with layout/ppf.py and layout/submix.py) is 155.4 um b
 | Baseband feed and mixer-tail line | Equal-length Metal5 trees (52.9 um for bbp and vgmix, 54.9 um for bbn) |
 | Gm pair | Each device in four units of ten fingers, ABBA over BAAB, with a shorted dummy finger at each row end |
 | Quad | 2 x 2, each emitter pair on a diagonal, both LO bases of a column joined |
+| Substrate taps | In each sub-mixer, rows along the bottom, below the degeneration resistors and between the Gm pair and the quad, and columns up both sides, joined on Metal1; every part of the N+ active is within 20 um of a tap (latch-up rule LU.b, read as doc/design_notes.md says) |
 
 KLayout's DRC finds no error and LVS matches 65 devices and 21 ports (`signoff run signoff/core.toml`). The extraction is capacitance only. Magic writes every finger of a MOS device on its own, so `make extracted` merges the fingers of each device into one with ng fingers (layout/parallel.py, 312 fingers into 10 devices), and every row stands on that netlist with every extracted wiring capacitor. It is the form that LVS compares, and a mixer run on it takes a quarter of the time. It is not the pessimistic form. The kit's MOS card applies its gate-resistance offset once a device instance, so a merged device carries it once where Magic's finger-by-finger netlist carries it once a finger, and that netlist of the same cells reads less gain at 24 GHz. The merged form also draws each device's length and width mismatch once, which the kit does not scale with area, where the finger-by-finger netlist would average a draw a finger. Density fill is not drawn, and the density rules are not run on the core.
 

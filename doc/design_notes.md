@@ -264,3 +264,7 @@ The macro is now 284.2 by 216.7 um, with the bias and the sequencer in a column 
 ## IREF-shunt fault refused once the bias was drawn
 
 The planted fault that leaves the IREF power-down shunt off patched only the bias's netlist. Once the bias was drawn, its extraction held the shunt that the patched netlist did not, so the sign-off command refused the extraction as not this cell's, the power-up runs gave no value, and the fault counted as not caught (two-core CI run on commit 7cb7225). The patch now removes the shunt from the netlist and from layout/bias.py alike, and the fault rebuilds and re-extracts the cells before its runs, as the degeneration fault does; at typical the power-up current then reads 221.2 uA against the 20 uA row.
+
+## Middle of the Gm pair beyond the substrate ties' reach
+
+Each sub-mixer's substrate taps ran along its bottom, up both sides and between the Gm pair and the quad. The inner ends of the two middle units of the lower Gm row, 0.31 by 1.42 um of N+ active in each sub-mixer, lay just over 20 um from all of them, against the kit's latch-up rule LU.b (at most 20 um from any part of N+ active in the p-well to a substrate tie, "SG13G2 Layout Rules" Rev. 0.4, section 7.2), six places in the core and the same six in the macro. The kit's KLayout deck, which the sign-off command runs, reports only N+ active with no part within 20 um of a tie, so it passed both cells. A 0.6 um tap row now runs the width of each sub-mixer between the tail's gate bar and the degeneration resistors, strapped on Metal1 to the side taps, and every part of the N+ active in the core and the macro is within 20 um of a tie, read by growing the taps by 20 um in KLayout's Python module and subtracting them from the N+ active in the p-well. The row adds 5.7 fF to the tails' gate line (vgmix) and 0.9 fF to each tail's drain node in the core's extraction; the mixer bench at typical on the extracted cells reads 5.42 and 5.34 dB of gain and 62.2 and 62.5 dBc of suppression at 8.0 and 8.0625 GHz, the same to the printed digits as the CI run of 486b257 without the row.
