@@ -100,19 +100,19 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow on the ihp-sg13g
 
 ## Results
 
-Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 486b257 with an empty HOME, unless its row names another run. Every macro bench simulates the merged extractions (capacitance only, fingers merged, see above) of the three drawn cells, the core, the buffer and the bias, which the table calls "extracted cells", with the analog top's estimated gate lines and output routes between them. The block benches simulate the extracted buffer and bias and the schematics of the filter and the sub-mixer. The model's figures come from the model bench of the same run, with its parameters from block simulations with the extracted cells at each corner and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source. In that run `signoff run` on signoff/ibamix3.toml met 50 of its 51 rows, the carrier row being pending, and caught its five faults, and signoff/core.toml, signoff/lobuf.toml, signoff/bias.toml and signoff/macro.toml ended with SIGNOFF PASS.
+Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6f3a8d4 with an empty HOME, unless its row names another run. Every macro bench simulates the merged extractions (capacitance only, fingers merged, see above) of the three drawn cells, the core, the buffer and the bias, which the table calls "extracted cells", with the analog top's estimated gate lines and output routes between them. The block benches simulate the extracted buffer and bias and the schematics of the filter and the sub-mixer. The model's figures come from the model bench of the same run, with its parameters from block simulations with the extracted cells at each corner and its transistor comparison from one mixer transient at that corner. The sequencer's figures come from Icarus (RTL) and from the OpenROAD flow that the flow bench runs from source. In that run `signoff run` on signoff/ibamix3.toml met 50 of its 51 rows, the carrier row being pending, and caught its five faults, and signoff/core.toml, signoff/lobuf.toml, signoff/bias.toml and signoff/macro.toml ended with SIGNOFF PASS.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
 | Conversion gain after wake-up, weaker sideband | at least -6 dB | 5.43 dB | 5.03 dB | 5.28 dB | extracted cells | wakeup |
 | Wake-up time, PD release to currents within 2 % and READY | at most 100 ns (ours 50 ns) | 41.55 ns | 41.55 ns | 41.55 ns | extracted cells | wakeup |
-| Currents within 2 %, after PD release | | 37.73 ns | 39.39 ns | 37.70 ns | extracted cells | wakeup |
+| Currents within 2 %, after PD release | | 37.74 ns | 39.41 ns | 37.73 ns | extracted cells | wakeup |
 | READY before the currents settled | 0 | 0 | 0 | 0 | extracted cells | wakeup |
 | Conversion gain, f_LO 8.0 and 8.0625 GHz | at least -6 dB | 5.42, 5.34 dB | 5.02, 4.87 dB | 5.27, 5.31 dB | extracted cells | mixer |
-| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 62.2, 62.5 dBc | 66.6, 64.6 dBc | 78.2, 84.9 dBc | extracted cells | mixer |
-| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.4 to 67.7 dBc | | | extracted cells | mixer, seeds 1 to 20 |
+| Fundamental suppression, f_LO 8.0 and 8.0625 GHz | at least 35 dBc | 62.2, 62.5 dBc | 66.5, 64.5 dBc | 77.9, 85.5 dBc | extracted cells | mixer |
+| Fundamental suppression, 20 mismatch samples, untrimmed | at least 30 dBc | 49.4 to 67.8 dBc | | | extracted cells | mixer, seeds 1 to 20 |
 | Carrier at 3 f_LO, same 20 samples (ours, pending) | at least 30 dBc | 17.7 to 37.1 dBc | | | extracted cells | mixer, seeds 1 to 20 |
-| Conversion gain, same 20 samples | | 5.08 to 5.69 dB | | | extracted cells | mixer, seeds 1 to 20 |
+| Conversion gain, same 20 samples | | 5.07 to 5.69 dB | | | extracted cells | mixer, seeds 1 to 20 |
 | Active power, both supplies | at most 115 mW at typical (ours 75 mW) | 73.4 mW | 60.3 mW | 87.1 mW | extracted cells | mixer |
 | Active power, same 20 samples | | 71.6 to 77.6 mW | | | extracted cells | mixer, seeds 1 to 20 |
 | Power-down current, both supplies | at most 20 uA at fast_hot | | | 3.72 uA | extracted cells, routed sequencer on the kit's cell netlists | pdcurrent |
@@ -130,7 +130,7 @@ Every figure below comes from one CI job, `taskset -c 0,1 bash .ci/run` on a cle
 | Testbench and reset test on the routed netlist, failed checks and unknown outputs | 0 | 0 of 175,327 and 0 | | | routed sequencer, kit cell models | flow |
 | Flip-flops that no clock reaches | 0 | 0 | | | routed sequencer | flow |
 
-The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 5.74 dB, 41.55 ns and READY after the currents settled (37.77 ns), each held by a row of our own. Our other rows:
+The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' worst case, gives 5.74 dB, 41.55 ns and READY after the currents settled (37.74 ns), each held by a row of our own. Our other rows:
 
 | Row | Limit | Least to greatest over the corners (worst) | Netlist |
 |---|---|---|---|
@@ -145,8 +145,8 @@ The wake-up run at ss, -40 C, VDD 2.75 V and VDDD 1.08 V, the level shifters' wo
 | Buffer skew with routes and loads, 20 mismatch samples | at most 0.7 ps | 0.104 to 0.536 ps | extracted cells |
 | Buffer tail-node slew margin, slow_cold | at least 1.2 | 1.37 | extracted buffer |
 | Buffer's time within +-0.1 V of the crossing | at most 6 ps | 4.46 to 4.60 ps (slow_cold) | extracted buffer |
-| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 4.86 to 6.58 uA (fast_hot) | extracted cells |
-| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 5.52 to 5.57 uA | extracted cells |
+| Supply current with VDD up and VDDD at 0 V | at most 20 uA | 4.87 to 6.58 uA (fast_hot) | extracted cells |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | at most 20 uA | 5.52 to 5.58 uA | extracted cells |
 | Gate lines within 2 % after their enables: buffer tails, followers, mixer tails | at most 15, 15, 8 ns | 5.54 to 6.80, 5.16 to 6.47, 6.00 to 7.54 ns (slow_cold) | extracted bias |
 | Wake-up time, every corner | at most 50 ns | 41.55 ns | extracted cells |
 | Active power at typical | at most 75 mW | 73.4 mW | extracted cells |
@@ -157,10 +157,10 @@ The lobuf, submix and bias rows are in spec/table.md of the run and were all met
 
 | Spur | typical, 8.0 and 8.0625 GHz | slow_cold | fast_hot | 20 mismatch samples, typical, 8.0 GHz |
 |---|---|---|---|---|
-| 2 f_LO +- f_BB | 70.4, 69.8 dBc | 69.6, 69.7 dBc | 71.3, 70.7 dBc | 32.6 to 47.7 dBc |
-| 4 f_LO +- f_BB | 72.0, 71.2 dBc | 73.0, 74.7 dBc | 70.1, 71.2 dBc | 33.1 to 46.4 dBc |
-| 5 f_LO +- f_BB | 56.4, 56.6 dBc | 61.5, 59.8 dBc | 72.2, 75.8 dBc | 46.1 to 62.4 dBc |
-| 3 f_LO carrier | 55.6, 56.5 dBc | 56.5, 56.3 dBc | 55.8, 55.9 dBc | 17.7 to 37.1 dBc |
+| 2 f_LO +- f_BB | 70.4, 70.2 dBc | 69.7, 69.5 dBc | 71.5, 71.2 dBc | 32.6 to 47.7 dBc |
+| 4 f_LO +- f_BB | 73.0, 71.3 dBc | 73.7, 74.8 dBc | 70.7, 70.6 dBc | 33.1 to 46.5 dBc |
+| 5 f_LO +- f_BB | 56.2, 56.7 dBc | 61.2, 59.9 dBc | 72.4, 75.4 dBc | 46.1 to 62.5 dBc |
+| 3 f_LO carrier | 56.0, 56.7 dBc | 56.9, 56.6 dBc | 55.7, 55.4 dBc | 17.7 to 37.1 dBc |
 
 Each block's shortest bench and the mixer bench were also run once, outside CI, at the crossings of the specification's ranges (ff at 2.25 V and 105 C, typical transistors with wcs and with bcs passives, ss at -40 C with VDD 2.75 V and VDDD 1.08 V, and ss at 105 C with VDD 2.25 V and wcs passives) by `make crossings` on the working tree of commit 795288a, with the drawn cells extracted; the tables are in doc/crossings.md. Three rows were missed there. The sub-mixer's Gm reads 8.37 mS at ss, 105 C and 2.25 V against 8.5 mS, and the mixer-tail line settles in 9.83 ns there against 8 ns; both stand in the pending list. The mixer there still gives 2.83 dB of gain, the lowest over the corners and crossings. Our 75 mW power row, which holds the typical corner, reads 80.9 mW at ss, -40 C and 2.75 V. The spectrum of the mixer bench's window at typical and 8.0 GHz in the CI run is in doc/mixer_spectrum.png, drawn by ibamix3/plots.py from the run's window.txt, and the layouts are in doc/core_layout.png and doc/ibamix3_layout.png (layout/plot.py); `make plots` makes them afresh.
 
@@ -179,28 +179,28 @@ Planted faults, each a patch under tests/faults/ that the sign-off command appli
 
 ## Time of the sign-off run
 
-Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 29.7 min of wall time and 56.0 CPU-minutes (user and system) on commit a89dcd3, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.1 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.1 min of tests and 28.5 min of sign-off. Its circuits, benches and sign-off configurations are those of commit 486b257, on which the same job took 55.6 min and 105.7 CPU-minutes (1.7 min of build, 0.2 min of tests, 53.6 min of sign-off); we have not traced why the later run took about half the time. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a. During the run of 184260a, layout and simulation runs kept four of the other six cores busy, while during the run of 486b257 the other cores were nearly idle, which is most of why the later run, with more to simulate, took less time. The job was not timed on eight cores.
+Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 31.1 min of wall time and 58.5 CPU-minutes (57.4 user, 1.2 system) on commit 6f3a8d4, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.2 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.1 min of tests and 29.7 min of sign-off. On commit 486b257, with the same benches and configurations but no tap row below the sub-mixers' resistors, the same job took 55.6 min and 105.7 CPU-minutes; we have not traced why that run took about twice as long. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a, while layout and simulation runs kept four of the other six cores busy. The job was not timed on eight cores.
 
-Each drawn cell was measured on one mixer run at typical and 8.0 GHz before it went into every macro row: 107 CPU-seconds with the schematic buffers and bias, 119 s with the extracted buffer (+11 %) and 121 s with the extracted bias as well (+2 %). The whole macro's own configuration adds one power-down transient on its flat extraction, about 5.5 CPU-minutes.
+Each drawn cell was measured on one mixer run at typical and 8.0 GHz before it went into every macro row: 107 CPU-seconds with the schematic buffers and bias, 119 s with the extracted buffer (+11 %) and 121 s with the extracted bias as well (+2 %). The whole macro's own configuration adds one power-down transient on its flat extraction, about 4.5 CPU-minutes.
 
-The runs of the two-core job on commit 486b257, from the times of their log files (`python3 -m ibamix3.runtimes`); each run has one core to itself, and a fault's runs follow its own patch and build:
+The runs of the two-core job on commit 6f3a8d4, from the times of their log files (`python3 -m ibamix3.runtimes`), and a fault's runs follow its own patch and build. Each time is a run's wall time. The runs and the cell configurations shared the two cores, so the minutes add up to 65.7, more than the 59.4 core-minutes of the sign-off's 29.7 min on two cores:
 
 | Bench | Runs | Minutes, added up | Longest run |
 |---|---|---|---|
-| mixer (6 corner and LO points, 20 mismatch samples) | 26 | 35.8 | 2.7 |
-| wakeup (3 corners, the level-shifter crossing) | 4 | 23.4 | 6.8 |
-| powerup (3 corners, 20 mismatch samples) | 23 | 16.8 | 0.9 |
-| skew (20 mismatch samples) | 20 | 7.2 | 0.4 |
-| model (3 corners) | 3 | 6.1 | 2.4 |
-| pdcurrent (fast_hot) | 1 | 2.0 | 2.0 |
-| flow, sequencer | 2 | 1.5 | 1.4 |
-| ppf, lobuf, submix, bias (3 corners each) | 12 | 0.9 | 0.2 |
-| fault degeneration_model: build, then model at 3 corners | 3 | 9.9 | 4.0 |
-| fault iref_shunt_off: build, then powerup at 3 corners | 3 | 3.2 | 1.3 |
-| fault clock_gate_pins_swapped: flow | 1 | 1.2 | 1.2 |
-| faults degeneration_gm and enable_order_swapped | 4 | 0.6 | 0.3 |
-| signoff/core.toml, lobuf.toml, bias.toml: DRC, LVS, extraction, rows, layout faults | | 5.1 | |
-| signoff/macro.toml: DRC, LVS, LEF, extraction, the power-down row | | 8.1 | 6.0 |
+| mixer (6 corner and LO points, 20 mismatch samples) | 26 | 21.4 | 1.8 |
+| wakeup (3 corners, the level-shifter crossing) | 4 | 13.1 | 4.2 |
+| powerup (3 corners, 20 mismatch samples) | 23 | 7.4 | 0.4 |
+| skew (20 mismatch samples) | 20 | 3.5 | 0.2 |
+| model (3 corners) | 3 | 3.3 | 1.2 |
+| pdcurrent (fast_hot) | 1 | 1.2 | 1.2 |
+| flow, sequencer | 2 | 0.8 | 0.8 |
+| ppf, lobuf, submix, bias (3 corners each) | 12 | 0.4 | 0.1 |
+| fault degeneration_model: build, then model at 3 corners | 3 | 5.9 | 2.4 |
+| fault iref_shunt_off: build, then powerup at 3 corners | 3 | 1.6 | 0.7 |
+| fault clock_gate_pins_swapped: flow | 1 | 0.8 | 0.8 |
+| faults degeneration_gm and enable_order_swapped | 4 | 0.3 | 0.1 |
+| signoff/core.toml, lobuf.toml, bias.toml: DRC, LVS, extraction, rows, layout faults | | 4.1 | |
+| signoff/macro.toml: DRC, LVS, LEF, extraction, the power-down row | | 5.4 | 4.5 |
 
 The cell configurations' times are the sums of their checks' times in their logs.
 

@@ -78,14 +78,14 @@ Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the applicat
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Min to max with the crossings |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 4.87 | 5.42 | 5.42 | dB | extracted, mixer | 2.83 (ss, 105 C, 2.25 V) to 5.74 (ss, -40 C, 2.75 V) |
-| Conversion gain, 20 mismatch samples | typical | 5.08 | | 5.69 | dB | extracted, mixer | |
+| Conversion gain, 20 mismatch samples | typical | 5.07 | | 5.69 | dB | extracted, mixer | |
 | Conversion gain after wake-up by the sequencer | 60 to 76 ns after power-up | 5.03 | 5.43 | 5.43 | dB | extracted, wakeup | to 5.74 (ss, -40 C, 2.75 V) |
 | Conversion gain | f_LO 8.0 GHz | 5.43 | 5.76 | 5.76 | dB | model | |
 | Model against transistors on conversion gain | f_LO 8.0 GHz | 0.23 | 0.34 | 0.41 | dB | model, model bench | |
-| Fundamental suppression | f_LO 8.0 and 8.0625 GHz | 62.2 | 62.2 | 84.9 | dBc | extracted, mixer | 60.9 (ss, 105 C, 2.25 V) to 84.9 |
-| Fundamental suppression, 20 mismatch samples | typical | 49.4 | | 67.7 | dBc | extracted, mixer | |
+| Fundamental suppression | f_LO 8.0 and 8.0625 GHz | 62.2 | 62.2 | 85.5 | dBc | extracted, mixer | 60.9 (ss, 105 C, 2.25 V) to 85.5 |
+| Fundamental suppression, 20 mismatch samples | typical | 49.4 | | 67.8 | dBc | extracted, mixer | |
 | Fundamental suppression | f_LO 8.0 GHz | 63.8 | 63.8 | 73.5 | dBc | model | |
-| Carrier at 3 f_LO below the weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 55.6 | 55.6 | 56.5 | dBc | extracted, mixer | |
+| Carrier at 3 f_LO below the weaker wanted sideband | f_LO 8.0 and 8.0625 GHz | 55.4 | 56.0 | 56.9 | dBc | extracted, mixer | |
 | Carrier at 3 f_LO, 20 mismatch samples | typical | 17.7 | | 37.1 | dBc | extracted, mixer | |
 | Output 1 dB compression, power into the next stage's 25 ohm resistors | whole mixer, typical | | -10.9 | | dBm | extracted, compression sweep | |
 | Output 1 dB compression of the Gm pair alone, same power | f_LO 8.0 GHz | -10.2 | -9.57 | -9.29 | dBm | model | |
@@ -95,10 +95,10 @@ Over VDD 2.25 to 2.75 V, VDDD 1.08 to 1.32 V and -40 to 105 C, with the applicat
 | Active power, 20 mismatch samples | typical | 71.6 | | 77.6 | mW | extracted, mixer | |
 | Power-down current, both supplies | PD high, CLK and LO running, fast_hot | | | 3.72 | uA | extracted, pdcurrent, sequencer routed | |
 | Power-down current, both supplies, whole drawn macro | as above, 15 to 35 ns after the ramp | | | 6.42 | uA | macro's flat extraction, macro_pd | |
-| Supply current with VDD up and VDDD at 0 V | enables low | 4.86 | 5.55 | 6.58 | uA | extracted, powerup | 4.13 (ss, -40 C, 2.75 V) to 10.97 (ss, 105 C, 2.25 V) |
-| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | typical | 5.52 | | 5.57 | uA | extracted, powerup | |
+| Supply current with VDD up and VDDD at 0 V | enables low | 4.87 | 5.55 | 6.58 | uA | extracted, powerup | 4.13 (ss, -40 C, 2.75 V) to 10.97 (ss, 105 C, 2.25 V) |
+| Supply current with VDD up and VDDD at 0 V, 20 mismatch samples | typical | 5.52 | | 5.58 | uA | extracted, powerup | |
 | Wake-up time, PD release to currents within 2 % and READY | PD released 0.5 ns after a CLK edge | 41.55 | 41.55 | 41.55 | ns | extracted, wakeup | 41.55 (ss, -40 C, 2.75 V) |
-| Currents within 2 % of their final value after PD release | as above | 37.70 | 37.73 | 39.39 | ns | extracted, wakeup | to 37.77 (ss, -40 C, 2.75 V) |
+| Currents within 2 % of their final value after PD release | as above | 37.73 | 37.74 | 39.41 | ns | extracted, wakeup | to 37.74 (ss, -40 C, 2.75 V) |
 | LO return loss into the balun's 50 ohm port | 8.0 to 8.083 GHz, enables high, small signal | 10.6 | 10.8 | 11.0 | dB | extracted, ports | |
 | LO input impedance at the balun's primary | 8.04 GHz, as above | | 73.9 - j27.6 | | ohm | extracted, ports | |
 | Baseband input capacitance, differential | 125 MHz, enables high | 801 | 816 | 841 | fF | extracted, ports | |
@@ -130,7 +130,7 @@ The gain is 1 dB down at 0.31 V peak differential, where the weaker sideband del
 
 ## Conversion gain and suppression over the LO band
 
-The model gives 5.73 to 5.78 dB of conversion gain and 63.8 to 63.9 dBc of suppression at typical over the whole LO band, 8.00 to 8.0833 GHz (`make model-band`), and the filter's residue stays between -43.7 and -43.9 dB. The transistor points are the mixer bench at 8.0 and 8.0625 GHz over its 16 ns window, and one transient at the band edge, 8.0833 GHz, over a 24 ns window (2 to 26 ns) that is coherent with both the LO and the 125 MHz baseband there. That run gives 5.31 dB and 62.2 dBc with the core, the buffers and the bias extracted (mixer_band bench, typical, run for the plots on commit 795288a). The model reads about 0.35 to 0.4 dB high on gain at typical.
+The model gives 5.73 to 5.78 dB of conversion gain and 63.8 to 63.9 dBc of suppression at typical over the whole LO band, 8.00 to 8.0833 GHz (`make model-band`), and the filter's residue stays between -43.7 and -43.9 dB. The transistor points are the mixer bench at 8.0 and 8.0625 GHz over its 16 ns window (in the plot, from the CI run of commit 486b257, which reads the same 5.42 and 5.34 dB and 62.2 and 62.5 dBc as the run that the README names), and one transient at the band edge, 8.0833 GHz, over a 24 ns window (2 to 26 ns) that is coherent with both the LO and the 125 MHz baseband there. That run gives 5.31 dB and 62.2 dBc with the core, the buffers and the bias extracted (mixer_band bench, typical, run for the plots on commit 795288a). The model reads about 0.35 to 0.4 dB high on gain at typical.
 
 ![LO band](band.png)
 
@@ -142,16 +142,16 @@ The spectrum of the differential output over the mixer bench's coherent 16 ns wi
 
 | Spur, below the weaker wanted sideband | typical, 8.0 and 8.0625 GHz | slow_cold | fast_hot | 20 mismatch samples, typical, 8.0 GHz |
 |---|---|---|---|---|
-| 2 f_LO +- f_BB | 70.4, 69.8 dBc | 69.6, 69.7 dBc | 71.3, 70.7 dBc | 32.6 to 47.7 dBc |
-| 4 f_LO +- f_BB | 72.0, 71.2 dBc | 73.0, 74.7 dBc | 70.1, 71.2 dBc | 33.1 to 46.4 dBc |
-| 5 f_LO +- f_BB | 56.4, 56.6 dBc | 61.5, 59.8 dBc | 72.2, 75.8 dBc | 46.1 to 62.4 dBc |
-| 3 f_LO carrier | 55.6, 56.5 dBc | 56.5, 56.3 dBc | 55.8, 55.9 dBc | 17.7 to 37.1 dBc |
+| 2 f_LO +- f_BB | 70.4, 70.2 dBc | 69.7, 69.5 dBc | 71.5, 71.2 dBc | 32.6 to 47.7 dBc |
+| 4 f_LO +- f_BB | 73.0, 71.3 dBc | 73.7, 74.8 dBc | 70.7, 70.6 dBc | 33.1 to 46.5 dBc |
+| 5 f_LO +- f_BB | 56.2, 56.7 dBc | 61.2, 59.9 dBc | 72.4, 75.4 dBc | 46.1 to 62.5 dBc |
+| 3 f_LO carrier | 56.0, 56.7 dBc | 56.9, 56.6 dBc | 55.7, 55.4 dBc | 17.7 to 37.1 dBc |
 
 The spurs come from the mixer bench (extracted cells) in the CI run that the electrical table names. Nominally the strongest is the 5 f_LO sideband, where the three sub-mixers' fifth harmonics (0, 600 and 1200 degrees) cancel only as well as the fundamental does, but the tank does not reject it as strongly. Under mismatch the carrier at 3 f_LO is the strongest by far: each sub-mixer's own imbalance (its Gm pair's offset, and its quad's area mismatch acting on the common-mode current) puts a carrier on the third harmonic, where the three add in phase, so the tank and the three-phase sum do nothing against it. It is 17.7 dBc under the weaker sideband in the worst sample against a row of our own of 30 dBc, which is pending (see the design notes). The 2 f_LO and 4 f_LO sidebands, which the three-phase sum cancels nominally, come back to about 33 dBc under mismatch for the same reason.
 
 ## Mismatch
 
-The three sub-mixers cancel the fundamental only as well as their phases, amplitudes and Gm match. In 20 fixed-seed mismatch samples at typical with the drawn cells extracted, untrimmed, the suppression was 49.4 to 67.7 dBc against the specification's 30 dBc, and the conversion gain moved by 0.6 dB. The model draws the filter's resistors (0.43 % sigma) and capacitors (0.17 and 0.21 %), the buffers' delays (0.14 ps) and the sub-mixers' Gm (0.66 %) from spreads measured in fixed-seed block runs of 20 samples each, and over 2000 draws it gives 46.3 to 87.8 dBc, with 1 % of draws under 50.0 dBc and none under 30 dBc (`make model-mismatch` on the working tree of commit 795288a). The model does not carry the carrier at 3 f_LO.
+The three sub-mixers cancel the fundamental only as well as their phases, amplitudes and Gm match. In 20 fixed-seed mismatch samples at typical with the drawn cells extracted, untrimmed, the suppression was 49.4 to 67.8 dBc against the specification's 30 dBc, and the conversion gain moved by 0.6 dB. The model draws the filter's resistors (0.43 % sigma) and capacitors (0.17 and 0.21 %), the buffers' delays (0.14 ps) and the sub-mixers' Gm (0.66 %) from spreads measured in fixed-seed block runs of 20 samples each, and over 2000 draws it gives 46.3 to 87.8 dBc, with 1 % of draws under 50.0 dBc and none under 30 dBc (`make model-mismatch` on the working tree of commit 795288a). The model does not carry the carrier at 3 f_LO. The plot's mixer-bench samples come from the CI run of commit 486b257 (49.4 to 67.7 dBc), whose core had no tap row below the sub-mixers' resistors.
 
 ![suppression over mismatch](mismatch.png)
 
