@@ -143,8 +143,8 @@ def draw_submix(library):
     # A row between the tail's gate bar and the resistors, strapped to the side taps, keeps every part of the
     # Gm pair's active within 20 um of a substrate tie (LU.b); the middle of the lower Gm row is just over
     # 20 um from the bottom, middle and side taps.
-    inner = f"{WIDTH - 2 * (EDGE + TAP + TAP_GAP):.3f}u"
-    top.add(gdstk.Reference(devices.pcell(library, "ptap1", w=inner, l=f"{BAND_TAP_L}u"),
+    band_length = f"{WIDTH - 2 * (EDGE + TAP + TAP_GAP):.3f}u"
+    top.add(gdstk.Reference(devices.pcell(library, "ptap1", w=band_length, l=f"{BAND_TAP_L}u"),
                             (EDGE + TAP + TAP_GAP, BAND_TAP_Y)))
     box(top, METAL1, EDGE, EDGE, WIDTH - EDGE, 1.9)
     box(top, METAL1, EDGE, BAND_TAP_Y, WIDTH - EDGE, BAND_TAP_Y + BAND_TAP_L)
