@@ -179,7 +179,7 @@ Planted faults, each a patch under tests/faults/ that the sign-off command appli
 
 ## Time of the sign-off run
 
-Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 31.1 min of wall time and 58.5 CPU-minutes (57.4 user, 1.2 system) on commit 6f3a8d4, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.2 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.1 min of tests and 29.7 min of sign-off. On commit 486b257, with the same benches and configurations but no tap row below the sub-mixers' resistors, the same job took 55.6 min and 105.7 CPU-minutes; we have not traced why that run took about twice as long. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a, while layout and simulation runs kept four of the other six cores busy. The job was not timed on eight cores.
+Pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the CI job took 33.6 min of wall time and 63.5 CPU-minutes (62.2 user, 1.3 system) on commit 5ad9b17, with the drawn buffer and bias extracted in every macro bench and the configurations of the core, the buffer, the bias and the whole macro run beside the macro's: 1.3 min to install and build from source (the sequencer's flow, the four layouts, three extractions and the LEF), 0.1 min of tests and 32.2 min of sign-off. Its layouts are those of commit 6f3a8d4, whose run printed the same figures and took 31.1 min and 58.5 CPU-minutes. On commit 486b257, with the same benches and configurations but no tap row below the sub-mixers' resistors, the same job took 55.6 min and 105.7 CPU-minutes; we have not traced why that run took about twice as long. Before the buffer and the bias were drawn, the same job took 62.5 min and 118.3 CPU-minutes on commit 184260a, while layout and simulation runs kept four of the other six cores busy. The job was not timed on eight cores.
 
 Each drawn cell was measured on one mixer run at typical and 8.0 GHz before it went into every macro row: 107 CPU-seconds with the schematic buffers and bias, 119 s with the extracted buffer (+11 %) and 121 s with the extracted bias as well (+2 %). The whole macro's own configuration adds one power-down transient on its flat extraction, 4.5 min of wall time in the run of 6f3a8d4, on cores shared with the other runs.
 
